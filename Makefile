@@ -6,7 +6,7 @@ CELLS := sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
 MODELS := xres4v2_input
 FILES := sky130_fd_io.ibs
 
-.PHONY: all netlist extract assemble signoff test clean
+.PHONY: all netlist extract assemble check signoff test clean
 
 all: signoff
 
@@ -19,8 +19,20 @@ extract: netlist
 assemble: extract
 	for file in $(FILES); do $(ANVIL) assemble $$file || exit 1; done
 
+# our own files must give no finding at all, so an empty list is required, not only exit 0
+check: assemble
+	mkdir -p build/check/work
+	for file in $(FILES); do \
+		for folder in "" work/; do \
+			path=build/ibis/$$folder$$file; \
+			json=build/check/$$folder$${file%.ibs}.json; \
+			$(ANVIL) check --json $$path > $$json || { cat $$json; exit 1; }; \
+			test "$$(cat $$json)" = "[]" || { $(ANVIL) check $$path; echo "make: findings on $$path"; exit 1; }; \
+		done; \
+	done
+
 # signoff exits 0 on OPEN, so its last line is checked here
-signoff: assemble
+signoff: check
 	signoff run signoff/anvil.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "make: signoff did not pass"; exit 1; }
 	$(ANVIL) signoff-check build/signoff/anvil

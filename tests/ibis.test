@@ -3,8 +3,11 @@ source [file join $::cases ibis sample.tcl]
 
 set scratch [scratch_dir ibis]
 
+# Writes a case into a folder of its own, under the name that its [File Name] gives
 proc write_case {name text} {
-    set path [file join $::scratch $name]
+    set file $name
+    regexp -line {^\[File Name\]\s+(\S+)} $text -> file
+    set path [file join $::scratch [file rootname $name] $file]
     ::anvil::write_text $path $text
     return $path
 }
@@ -45,7 +48,7 @@ proc refused_line {script} {
     if {![catch {uplevel 1 $script} message]} {
         return "accepted"
     }
-    if {[regexp {\.ibs:([0-9]+): } $message -> line]} {
+    if {[regexp {\.ibs:([0-9]+)(?::[0-9]+)?: } $message -> line]} {
         return $line
     }
     return $message
@@ -147,13 +150,14 @@ test ibis-4.3 {truncated file without [End]} -body {
 } -result 18
 
 test ibis-4.4 {missing file} -body {
-    refused_line {::anvil::ibis::read [file join $::scratch none.ibs]}
-} -match glob -result {cannot read *none.ibs}
+    catch {::anvil::ibis::read [file join $::scratch none.ibs]} message
+    set message
+} -match glob -result {*none.ibs:0: ERROR unreadable - measured="cannot read *none.ibs"*}
 
 test ibis-4.5 {unknown keyword inside a model} -body {
     set text [::anvil::ibis::render [sample_data 20 100]]
-    set text [string map {"\[Voltage Range\]" "\[Rgnd\]              50 NA NA\n\[Voltage Range\]"} $text]
-    expr {[refused_line {::anvil::ibis::read [write_case unknown.ibs $text]}] == [line_of $text {[Rgnd]}]}
+    set text [string map {"\[Voltage Range\]" "\[Rgnda\]             50 NA NA\n\[Voltage Range\]"} $text]
+    expr {[refused_line {::anvil::ibis::read [write_case unknown.ibs $text]}] == [line_of $text {[Rgnda]}]}
 } -result 1
 
 test ibis-4.6 {row with the wrong number of columns} -body {
@@ -178,12 +182,17 @@ test ibis-5.2 {writer refuses 1001 V-t rows} -body {
 
 test ibis-5.3 {writer keeps 120 characters and refuses 121} -body {
     set data [sample_data 20 100]
-    dict set data header notes [list [string repeat x 99]]
-    set fits [catch {::anvil::ibis::render $data}]
-    dict set data header notes [list [string repeat x 100]]
-    set breaks [catch {::anvil::ibis::render $data}]
-    list $fits $breaks
-} -result {0 1}
+    set results {}
+    foreach length {99 100 120 121} {
+        dict set data header notes [list [string repeat x $length]]
+        if {[catch {::anvil::ibis::render $data} text]} {
+            lappend results refused
+        } else {
+            lappend results [tcl::mathfunc::max {*}[lmap line [split $text \n] {string length $line}]]
+        }
+    }
+    set results
+} -result {120 120 120 refused}
 
 test ibis-5.4 {writer refuses a 41-character model name} -body {
     set data [sample_data 20 100]

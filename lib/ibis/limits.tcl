@@ -1,44 +1,41 @@
 # Limits of each IBIS version, the only place they are written down.
 
 namespace eval ::anvil::ibis {
-    # Line width, file name length, model name length, [Rising Waveform] and [Falling Waveform]
-    # rows, and multipliers per version are from IBIS Evolution (IBIS, Package, Electrical Board
-    # Description), July 2006, "Other notable changes". The slide text runs the columns together,
-    # so each row was placed by its count of entries: the width changes once (80, then 120 in 4.x),
-    # the file name twice (8, 20 from 3.x, 40 in 4.2), the model name once (20, then 40 in 4.x),
-    # the waveform rows once (100 from 2.1, when the keyword appears, then 1000 in 4.x), and T, G
-    # and f join the multipliers in 2.1.
+    # Line width, file name length, model and submodel name lengths, [Rising Waveform] and
+    # [Falling Waveform] rows, comment characters and multipliers per version are from IBIS
+    # Evolution (IBIS, Package, Electrical Board Description), July 2006, "Other notable changes".
+    # The slide text runs the columns together, so each row was placed by its count of entries.
+    # The width changes once (80, then 120 in 4.x), the file name twice (8, 20 from 3.x, 40 in
+    # 4.2), the model name once (20, then 40 in 4.x) and the submodel name once (20 in 3.2, when
+    # [Submodel] appears, then 40 in 4.x). The waveform rows change once (100 from 2.1, when the
+    # keyword appears, then 1000 in 4.x), and a 1.1 file that uses the keyword against its
+    # version is held to 100 as well. T, G and f join the multipliers in 2.1. The removal of + and
+    # - as comment characters has no column of its own there, so it is taken at the latest, 4.2,
+    # which refuses no file that an earlier version allowed.
     #
-    # Three limits are not in that table and come from the I/O Buffer Information Specification.
-    # The 100 rows of an I-V table are from Section 6, usage rules of [Pulldown], [Pullup],
-    # [GND Clamp] and [POWER Clamp], and hold in every version. The 40 characters of a component
-    # name are from Section 5, [Component] usage rules. A file name's extension of at most three
-    # characters is from Section 3, General Syntax Rules and Guidelines, rule 3, where the length
-    # above counts the base name alone.
+    # Three limits are not in that table. They rest on the I/O Buffer Information Specification,
+    # which is not among the project's reference documents and was not read here. The 100 rows of
+    # an I-V table rest on its Section 6, usage rules of [Pulldown], [Pullup], [GND Clamp] and
+    # [POWER Clamp], and hold in every version. The 40 characters of a component name rest on its
+    # Section 5, [Component] usage rules. A file name's extension of at most three characters
+    # rests on its Section 3, General Syntax Rules and Guidelines, where the length above counts
+    # the base name alone.
     variable limits {
-        1.1 {line_width 80 file_name 8 component_name 40 model_name 20
-             iv_rows 100 vt_rows 0 multipliers {M k m u n p}}
-        2.1 {line_width 80 file_name 8 component_name 40 model_name 20
-             iv_rows 100 vt_rows 100 multipliers {T G M k m u n p f}}
-        3.2 {line_width 80 file_name 20 component_name 40 model_name 20
-             iv_rows 100 vt_rows 100 multipliers {T G M k m u n p f}}
-        4.2 {line_width 120 file_name 40 component_name 40 model_name 40
-             iv_rows 100 vt_rows 1000 multipliers {T G M k m u n p f}}
+        1.1 {line_width 80 file_name 8 component_name 40 model_name 20 submodel_name 20
+             iv_rows 100 vt_rows 100 multipliers {M k m u n p}
+             comment_characters {! \" # $ % & ' ( ) * + , - : ; < > ? @ \\ ^ ` \{ | \} ~}}
+        2.1 {line_width 80 file_name 8 component_name 40 model_name 20 submodel_name 20
+             iv_rows 100 vt_rows 100 multipliers {T G M k m u n p f}
+             comment_characters {! \" # $ % & ' ( ) * + , - : ; < > ? @ \\ ^ ` \{ | \} ~}}
+        3.2 {line_width 80 file_name 20 component_name 40 model_name 20 submodel_name 20
+             iv_rows 100 vt_rows 100 multipliers {T G M k m u n p f}
+             comment_characters {! \" # $ % & ' ( ) * + , - : ; < > ? @ \\ ^ ` \{ | \} ~}}
+        4.2 {line_width 120 file_name 40 component_name 40 model_name 40 submodel_name 40
+             iv_rows 100 vt_rows 1000 multipliers {T G M k m u n p f}
+             comment_characters {! \" # $ % & ' ( ) * , : ; < > ? @ \\ ^ ` \{ | \} ~}}
     }
 
     variable extension_length 3
-
-    # Keywords and subparameters read here that are newer than version 1.1, with the version
-    # that added them (same document, "Header section", "[Model] section" and "[Model]
-    # subparameters")
-    variable since {
-        copyright 2.1
-        temperature_range 2.1
-        rising_waveform 2.1
-        falling_waveform 2.1
-        vmeas 2.1
-    }
-
     variable written_version 4.2
 }
 
@@ -47,15 +44,14 @@ namespace eval ::anvil::ibis {
 # takes the 4.2 column and the caller is told that its own limits were not checked.
 proc ::anvil::ibis::limits_for {version} {
     variable limits
-    if {![regexp {^[0-9]+\.[0-9]+$} $version] || $version < 1.1} {
-        ::anvil::fail "IBIS version \"$version\" is not one of 1.1 to 4.2"
+    if {![valid_version $version]} {
+        ::anvil::fail "IBIS version \"$version\" is not a version number of 1.1 or later"
     }
-    foreach column [lsort -real [dict keys $limits]] {
-        if {$version <= $column} {
-            return [dict get $limits $column]
-        }
-    }
-    return [dict get $limits 4.2]
+    dict get $limits [version_column $version]
+}
+
+proc ::anvil::ibis::valid_version {version} {
+    expr {[regexp {^[0-9]+\.[0-9]+$} $version] && $version >= 1.1}
 }
 
 proc ::anvil::ibis::version_checked {version} {
@@ -79,7 +75,7 @@ proc ::anvil::ibis::file_name_fault {name version} {
         return "file name $name has a base name of [string length $base] characters, IBIS $version allows $longest"
     }
     if {[string length $extension] > $extension_length} {
-        return "file name $name has an extension longer than $extension_length characters"
+        return "file name $name has an extension of [string length $extension] characters, IBIS allows $extension_length"
     }
     return ""
 }

@@ -1,38 +1,72 @@
-# IBIS numbers, their multipliers and the fixed format we write them in.
+# IBIS numbers, their multipliers and units, and the fixed format we write them in.
 
 namespace eval ::anvil::ibis {
     # M is mega in IBIS, unlike SPICE, where it is milli
     variable multipliers {T 12 G 9 M 6 k 3 m -3 u -6 n -9 p -12 f -15}
+
+    # spellings of each column's unit, compared without case
+    variable unit_spellings {
+        V {v volt volts}
+        A {a amp amps ampere amperes}
+        s {s sec second seconds}
+        F {f farad farads}
+        H {h henry henrys henries}
+        ohm {ohm ohms}
+        C {c degc}
+        {} {}
+    }
 }
 
-# Value of an IBIS number such as 1.5mA, 2.2n or -3e-2. The first letter after the digits is
-# a multiplier when it is one of the version's multipliers, and any letters after it are a unit,
-# which is ignored.
-proc ::anvil::ibis::parse_number {text {version 4.2}} {
+# Splits an IBIS number such as 1.5mA, 2.2n or -3e-2 into its value, multiplier and unit text.
+# The first letter after the digits is a multiplier when it is one of the IBIS multipliers, and
+# the letters after it are unit text. Returns an empty string for text that is not a number.
+# The digits are converted by scan, which reads 010 as ten where expr would read octal.
+proc ::anvil::ibis::scan_number {text} {
     variable multipliers
-    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:[eE]([+-]?[0-9]+))?([A-Za-z]*)$} $text -> mantissa exponent suffix]} {
-        ::anvil::fail "\"$text\" is not a number"
+    set stem [string trimright $text abcdefghijklmnopqrstuvwxyzABCDEFGHIJKLMNOPQRSTUVWXYZ]
+    set suffix [string range $text [string length $stem] end]
+    if {$stem eq "" || [string trim $stem 0123456789.+-eE] ne "" || ![string is double -strict $stem]
+            || [string match {[eE]*} $suffix]} {
+        return ""
     }
-    if {[regexp {^[eE]} $suffix]} {
-        ::anvil::fail "\"$text\" is not a number"
-    }
-    if {$exponent eq ""} {
-        set exponent 0
+
+    # exponent, kept apart so that the multiplier adds to it before the one rounding
+    set mantissa $stem
+    set exponent 0
+    set position [string first e [string tolower $stem]]
+    if {$position >= 0} {
+        set mantissa [string range $stem 0 [expr {$position - 1}]]
+        set digits [string range $stem [expr {$position + 1}] end]
+        if {[string length [string trimleft $digits +-]] > 6 || [scan $digits %d exponent] != 1} {
+            return ""
+        }
     }
 
     # multiplier
     set letter [string index $suffix 0]
+    set multiplier ""
+    set unit $suffix
     if {$letter ne "" && [dict exists $multipliers $letter]} {
-        if {$letter ni [limit $version multipliers]} {
-            ::anvil::fail "multiplier $letter in \"$text\" is not defined in IBIS $version"
-        }
+        set multiplier $letter
+        set unit [string range $suffix 1 end]
         incr exponent [dict get $multipliers $letter]
     }
 
-    # one rounding, from the decimal text
-    set value [expr {double("${mantissa}e$exponent")}]
-    if {$value != $value || abs($value) > 1e300} {
-        ::anvil::fail "\"$text\" is out of range"
+    if {[scan "${mantissa}e$exponent" %g value] != 1 || $value != $value || abs($value) > 1e300} {
+        return ""
+    }
+    list $value $multiplier $unit
+}
+
+# Value of an IBIS number; a multiplier the version does not define is refused
+proc ::anvil::ibis::parse_number {text {version 4.2}} {
+    set number [scan_number $text]
+    if {$number eq ""} {
+        ::anvil::fail "\"$text\" is not a number"
+    }
+    lassign $number value multiplier
+    if {$multiplier ne "" && $multiplier ni [limit $version multipliers]} {
+        ::anvil::fail "multiplier $multiplier in \"$text\" is not defined in IBIS $version"
     }
     return $value
 }
@@ -45,10 +79,32 @@ proc ::anvil::ibis::parse_value {text {version 4.2}} {
     parse_number $text $version
 }
 
+# the same two tables as arrays, for the reader's quick path
+namespace eval ::anvil::ibis {
+    variable powers
+    variable unit_words
+    array set powers $multipliers
+    dict for {unit spellings} $unit_spellings {
+        foreach spelling $spellings {
+            set unit_words($unit,$spelling) 1
+        }
+    }
+    unset -nocomplain unit spellings spelling
+}
+
+proc ::anvil::ibis::unit_matches {text unit} {
+    variable unit_spellings
+    if {$text eq ""} {
+        return 1
+    }
+    expr {[string tolower $text] in [dict get $unit_spellings $unit]}
+}
+
 # Seven significant digits in engineering notation with an IBIS multiplier and a unit, so that
 # 1.234567e-3 with unit A is written 1.234567mA. The digits are taken from %.6e, which makes
-# reading the text back and writing it again give the same text.
-proc ::anvil::ibis::format_number {value {unit ""}} {
+# reading the text back and writing it again give the same text. Only the multipliers of the
+# written version are used, so 1.1 writes 0.2350000pF where 4.2 writes 235.0000fF.
+proc ::anvil::ibis::format_number {value {unit ""} {version 4.2}} {
     variable multipliers
     if {$value eq "NA"} {
         return NA
@@ -63,9 +119,13 @@ proc ::anvil::ibis::format_number {value {unit ""}} {
     }
     set exponent [scan $exponent %d]
 
-    # engineering exponent, kept within the multipliers
+    # engineering exponent, kept within the version's multipliers
+    set powers [lmap letter [limit $version multipliers] {dict get $multipliers $letter}]
+    lappend powers 0
+    set lowest [tcl::mathfunc::min {*}$powers]
+    set highest [tcl::mathfunc::max {*}$powers]
     set engineering [expr {3 * int(floor($exponent / 3.0))}]
-    set engineering [expr {max(-15, min(12, $engineering))}]
+    set engineering [expr {max($lowest, min($highest, $engineering))}]
     set shift [expr {$exponent - $engineering}]
     if {$shift < 0} {
         set digits [string repeat 0 [expr {-$shift}]]$digits

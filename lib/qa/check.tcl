@@ -1,0 +1,46 @@
+# anvil check: every finding of the reader on any IBIS file.
+
+namespace eval ::anvil::qa {}
+
+proc ::anvil::qa::check_file {path {display ""}} {
+    if {$display eq ""} {
+        set display $path
+    }
+    set result [::anvil::ibis::parse $path $display]
+    set findings [lsort -command ::anvil::qa::by_line [dict get $result findings]]
+    set refused [dict get $result refused]
+    if {$refused ne ""} {
+        lappend findings $refused
+    }
+    dict create refused [expr {$refused ne ""}] findings $findings
+}
+
+proc ::anvil::qa::by_line {a b} {
+    set line_a [dict get $a line]
+    set line_b [dict get $b line]
+    if {$line_a != $line_b} {
+        return [expr {$line_a < $line_b ? -1 : 1}]
+    }
+    return 0
+}
+
+# Findings of every file, and the exit code: 2 when a file could not be read at all, 1 when
+# any ERROR was found, 0 otherwise
+proc ::anvil::qa::check_files {paths displays} {
+    set findings {}
+    set refused 0
+    foreach path $paths display $displays {
+        set result [check_file $path $display]
+        lappend findings {*}[dict get $result findings]
+        if {[dict get $result refused]} {
+            set refused 1
+        }
+    }
+    set code 0
+    if {$refused} {
+        set code 2
+    } elseif {[lsearch -exact [lmap finding $findings {dict get $finding severity}] ERROR] >= 0} {
+        set code 1
+    }
+    list $code $findings
+}

@@ -13,9 +13,9 @@ A fresh machine needs two commands in a clone of this repository:
     make test     # the tests; the last line is "N passed, N failed"
 
 `make` writes the release IBIS files to `build/ibis/` and every built model to
-`build/ibis/work/`. The committed copies are under `ibis/`, and signoff holds them equal to the
-files just built. `.ci/run` installs what is missing, runs `make test` and then `make`, and prints
-`signoff/pending`.
+`build/ibis/work/`, and requires `anvil check` to find nothing in either. The committed copies
+are under `ibis/`, and signoff holds them equal to the files just built. `.ci/run` installs
+what is missing, runs `make test` and then `make`, and prints `signoff/pending`.
 
 The project needs these tools on the machine:
 
@@ -39,6 +39,7 @@ third of it inside signoff, which runs the three corners side by side.
 | `bin/anvil netlist CELL` | `build/netlist/CELL.spice`, `CELL.pins`, `reports/netlist/CELL.md` |
 | `bin/anvil extract MODEL` | `build/runs/MODEL/CORNER/RUN/` and `build/runs/MODEL/index.tcl` |
 | `bin/anvil assemble FILE` | `build/ibis/work/FILE`, `build/ibis/FILE` and `reports/ibis/FILE.md` |
+| `bin/anvil check ?--json? FILE...` | the findings on any IBIS file, one a line (`doc/check.md`); `make` keeps them in `build/check/` |
 | `bin/anvil playback FILE MODEL` | the playback figures, and `build/playback/CORNER.md` (`reports/playback/CORNER.md` inside signoff) |
 | `bin/anvil signoff-check build/signoff/anvil` | nothing; fails when the pending list disagrees with signoff's run |
 
