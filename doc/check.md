@@ -1,0 +1,94 @@
+# anvil check
+
+`anvil check FILE...` reads any IBIS file of version 1.1 to 4.2, ours or a supplier's, and
+reports every syntax and limit finding with its line, so that a signal-integrity engineer can
+mend the file or ask its author to. The QA rules of the architecture come later and will use the
+same finding format.
+
+## Design
+
+The reader works from one table of every keyword of IBIS 1.1 to 4.2 (`lib/ibis/keywords.tcl`),
+with the version that added it, the sections it may stand in and the form of its body: a line
+argument, free text, Typ, Min and Max on the keyword line, an I-V or V-t table, subparameter
+lines, named-column rows such as [Pin] or [Diff Pin], lines of words such as [External Model],
+or a matrix of [Model Data]. Subparameters, their units and their choices (such as the values of
+Model_type) have tables of their own. The reader reads a file whole into the dict that the
+writer takes, keeps the line of every keyword, and goes on past a bad value to the next line,
+so that one typo does not hide the rest.
+
+The writer writes the version that the dict declares, in one canonical layout, from the same
+tables. Our own files read and write back byte for byte. A supplier's file, read and written,
+gives our canonical text, which then reads and writes back byte for byte. Canonical text drops
+comments and blank lines, keeps `|` as its only comment character with no [Comment Char], puts
+keywords in a fixed order within each section, and writes every number with seven significant
+digits, its multiplier and its unit. The writer refuses a keyword, name, row count,
+multiplier or line width that the written version does not allow.
+
+## Findings
+
+Each finding is one line on stdout:
+
+    FILE:LINE[:COLUMN]: SEVERITY RULE KEYWORD measured="..." limit="..." fix="..."
+
+FILE is the path as given. The column is given where one word of the line is at fault. KEYWORD
+is the keyword in brackets or the subparameter at fault. `--json` writes the same list as a JSON
+array with tcllib's json::write. The exit code is 2 when a file could not be read at all, 1
+when any ERROR was found and 0 otherwise, so a file with only warnings and notes checks clean.
+
+| rule | severity | raised for |
+|---|---|---|
+| unreadable | ERROR | a file that is missing, holds a NUL byte, has no [IBIS Ver] or a garbled version, or ends inside a table; the file is refused |
+| ascii, line_width | ERROR | a character outside ASCII text, a line wider than the version allows |
+| ibis_ver_first | ERROR | another keyword or text before [IBIS Ver] |
+| later_version, later_keyword | NOTE | a file of a version after 4.2, and each of its keywords or subparameters that 4.2 does not define; the block is passed over unchecked |
+| unknown_keyword, unknown_subparameter | ERROR | a name that the declared version does not define at all |
+| keyword_version | ERROR | a keyword, subparameter, column or choice that a later version added |
+| keyword_place, duplicate_keyword | ERROR | a keyword outside its section or in the wrong kind of file, a second one where one is allowed |
+| missing_keyword, missing_subparameter | ERROR | a required keyword, subparameter or end keyword that is absent |
+| comment_char | ERROR | a [Comment Char] argument outside the version's set |
+| number, multiplier_version | ERROR | text that is not a number, a multiplier that the version does not have |
+| unit, mega | WARNING | unit text that is not the column's own unit, M on a voltage or current |
+| columns, na, rows | ERROR | a row with too few or too many columns, NA where a number is required, a table of fewer than two rows |
+| value | ERROR | a choice that is not one of the allowed values |
+| iv_rows, vt_rows | ERROR | an I-V or V-t table longer than the version allows, named at its first row past the limit |
+| file_name, name_length | ERROR | a file name, component, model or submodel name longer than the version allows, a file name that is not lower case or not the file's own name |
+| reference, reserved_word | ERROR | a pin, model or submodel name that the file uses and does not define, a model named with a reserved word |
+| end | ERROR | no [End], or text after it |
+
+A unit text that is not the column's own is a warning rather than an error, because the value
+is still read. It matters because a mistyped multiplier then reads as 1, as in `-48.93xA`,
+which reads as -48.93 A.
+
+## Readings of the keyword table
+
+The versions come from IBIS Evolution (IBIS, Package, Electrical Board Description), July 2006,
+whose slide text runs its four columns (1.1, 2.1, 3.2, 4.2) together. Each entry was placed by
+its row's count of entries and by the runs of each column. Where that still left a choice, the
+earlier column was taken for a keyword and the later one for a requirement or a removal, so
+that no file legal under its own version is refused. `lib/ibis/keywords.tcl` and
+`lib/ibis/limits.tcl` name each entry that was placed so. A declared version between two columns
+reads by the later column, so that 3.0 reads as 3.2 and 4.1 as 4.2.
+
+| limit | 1.1 | 2.1 | 3.2 | 4.2 | source |
+|---|---|---|---|---|---|
+| line width | 80 | 80 | 80 | 120 | IBIS Evolution, Other notable changes |
+| file base name | 8 | 8 | 20 | 40 | IBIS Evolution, Other notable changes |
+| model name | 20 | 20 | 20 | 40 | IBIS Evolution, Other notable changes |
+| submodel name | | | 20 | 40 | IBIS Evolution, Other notable changes |
+| V-t rows | | 100 | 100 | 1000 | IBIS Evolution, Other notable changes |
+| I-V rows | 100 | 100 | 100 | 100 | I/O Buffer Information Specification, Section 6, not read here |
+| component name | 40 | 40 | 40 | 40 | I/O Buffer Information Specification, Section 5, not read here |
+| file name extension | 3 | 3 | 3 | 3 | I/O Buffer Information Specification, Section 3, not read here |
+
+The I/O Buffer Information Specification is not among the project's reference documents, so
+the three limits that rest on it, and the rule that [File Name] names the file itself (its
+Section 4), are cited by section only.
+
+## Tests
+
+`tests/reader.test` holds a case at and just past each limit for each version column,
+`tests/writer.test` the writer's refusals for the same limits, and `tests/check.test` the
+command, its exit codes and the committed findings of the twelve public fixtures in
+`tests/fixtures/ibis/`. `tests/corpus.test` damages our own file and the fixtures in 803 ways
+with `tests/garble.tcl` and requires a finding at each damaged line. `reports/bench/check.md`
+gives the time that `anvil check` takes on each fixture and on a generated 1.6 MB file.
