@@ -36,7 +36,6 @@ namespace eval ::anvil::ibis {
     }
 
     variable extension_length 3
-    variable written_version 4.2
 }
 
 # Limits that apply to a declared version. A version between two columns of the table takes the

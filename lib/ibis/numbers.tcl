@@ -71,14 +71,6 @@ proc ::anvil::ibis::parse_number {text {version 4.2}} {
     return $value
 }
 
-# As parse_number, but NA is returned as NA
-proc ::anvil::ibis::parse_value {text {version 4.2}} {
-    if {$text eq "NA"} {
-        return NA
-    }
-    parse_number $text $version
-}
-
 # the same two tables as arrays, for the reader's quick path
 namespace eval ::anvil::ibis {
     variable powers

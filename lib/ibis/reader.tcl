@@ -26,7 +26,7 @@ proc ::anvil::ibis::read {path} {
     set result [parse $path]
     set refused [dict get $result refused]
     if {$refused ne ""} {
-        ::anvil::fail [string range [::anvil::qa::finding_line $refused] 0 end]
+        ::anvil::fail [::anvil::qa::finding_line $refused]
     }
     foreach finding [dict get $result findings] {
         if {[dict get $finding severity] eq "ERROR"} {
@@ -107,7 +107,6 @@ proc ::anvil::ibis::parse_text {path} {
         set lines [lrange $lines 0 end-1]
     }
 
-    set r(path) $path
     set r(name) [file tail $path]
     set r(kind) [string tolower [string range [file extension $path] 1 end]]
     if {$r(kind) ni {ibs pkg ebd}} {

@@ -35,11 +35,6 @@ namespace eval ::anvil::qa {
     }
 }
 
-proc ::anvil::qa::rule_severity {rule} {
-    variable rules
-    lindex [dict get $rules $rule] 0
-}
-
 proc ::anvil::qa::finding {file line column rule keyword measured limit {fix ""}} {
     variable rules
     if {![dict exists $rules $rule]} {
