@@ -279,7 +279,7 @@ proc ::anvil::ibis::render_section {kind section models linesName} {
     # subparameters of the section itself
     set tables {component component model model submodel submodel test_data test_data test_load test_load}
     if {$kind eq "model"} {
-        set type [required $section model_type "model $name"]
+        required $section model_type "model $name"
     }
     if {[dict exists $tables $kind]} {
         render_subparameters [dict get $tables $kind] $section lines
