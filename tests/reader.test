@@ -248,6 +248,23 @@ test reader-multiplier-version {f is not a multiplier of 1.1, and is one of 2.1}
     list $first [findings_of [write_case femto21 $text]]
 } -result {{multiplier_version 9 100fF {the multipliers of IBIS 1.1: M, k, m, u, n, p}} {}}
 
+# value_of has a quick path for the common forms; it must agree with parse_number, which every
+# other form goes through
+test reader-quick-path {the quick path and the full parser read the same values} -body {
+    set path [write_case quick [case_text 4.2]]
+    ::anvil::ibis::parse $path
+    set differing {}
+    foreach {text unit} {-3.201398A A 951.5858mA A 1.5e-3 A 010 V .5V V 5. V -0 V 2.2nH H 100mohm ohm
+            1.5pF F 235.0000fF F 12ns s 3.3volts V 1e5 ohm 1Tohm ohm 4.7k ohm 25 C 1E-3 A} {
+        set quick [::anvil::ibis::value_of $text @0 $unit test]
+        set full [::anvil::ibis::parse_number $text 4.2]
+        if {$quick ne $full} {
+            lappend differing "$text: $quick and $full"
+        }
+    }
+    list $differing [llength $::anvil::ibis::r(findings)]
+} -result {{} 0}
+
 test reader-octal-lookalike {a leading zero is decimal} -body {
     ::anvil::ibis::parse_number 010
 } -result 10.0

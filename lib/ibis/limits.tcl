@@ -61,22 +61,25 @@ proc ::anvil::ibis::limit {version name} {
     dict get [limits_for $version] $name
 }
 
-# Checks a file name against the version's length rules and returns an empty string or the fault
+# Checks a file name against the version's rules. Returns an empty list, or the measured value,
+# the limit and a sentence for the first rule it breaks.
 proc ::anvil::ibis::file_name_fault {name version} {
     variable extension_length
     set base [file rootname $name]
     set extension [string range [file extension $name] 1 end]
     set longest [limit $version file_name]
     if {$name ne [string tolower $name]} {
-        return "file name $name is not lower case"
+        return [list $name "lower case" "file name $name is not lower case"]
     }
     if {[string length $base] > $longest} {
-        return "file name $name has a base name of [string length $base] characters, IBIS $version allows $longest"
+        return [list [string length $base] $longest \
+            "file name $name has a base name of [string length $base] characters, IBIS $version allows $longest"]
     }
     if {[string length $extension] > $extension_length} {
-        return "file name $name has an extension of [string length $extension] characters, IBIS allows $extension_length"
+        return [list [string length $extension] $extension_length \
+            "file name $name has an extension of [string length $extension] characters, IBIS allows $extension_length"]
     }
-    return ""
+    return {}
 }
 
 proc ::anvil::ibis::name_fault {kind name version} {

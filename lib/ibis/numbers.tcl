@@ -52,7 +52,13 @@ proc ::anvil::ibis::scan_number {text} {
         incr exponent [dict get $multipliers $letter]
     }
 
-    if {[scan "${mantissa}e$exponent" %g value] != 1 || $value != $value || abs($value) > 1e300} {
+    # the stem alone where nothing shifts it, as the reader's quick path reads it (scan gives
+    # 0.0 for -0 but -0.0 for -0e0)
+    set text "${mantissa}e$exponent"
+    if {$exponent == 0 && $position < 0} {
+        set text $stem
+    }
+    if {[scan $text %g value] != 1 || $value != $value || abs($value) > 1e300} {
         return ""
     }
     list $value $multiplier $unit

@@ -536,18 +536,9 @@ proc ::anvil::ibis::line_keyword {id canonical argument options} {
 proc ::anvil::ibis::file_name_keyword {argument} {
     variable r
     set fault [file_name_fault $argument $r(version)]
-    if {$fault ne ""} {
-        set base [file rootname $argument]
-        set extension [string range [file extension $argument] 1 end]
-        if {$argument ne [string tolower $argument]} {
-            report file_name {[File Name]} $argument "lower case"
-        } elseif {[string length $base] > [limit $r(version) file_name]} {
-            report file_name {[File Name]} [string length $base] [limit $r(version) file_name] "" \
-                "shorten the base name of $argument to [limit $r(version) file_name] characters"
-        } else {
-            report file_name {[File Name]} [string length $extension] $::anvil::ibis::extension_length "" \
-                "shorten the extension of $argument to three characters"
-        }
+    if {[llength $fault] > 0} {
+        lassign $fault measured limit
+        report file_name {[File Name]} $measured $limit
     }
     if {$argument ne $r(name)} {
         report file_name {[File Name]} $argument $r(name) "" "make \[File Name\] the file's own name"

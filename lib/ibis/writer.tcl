@@ -238,8 +238,8 @@ proc ::anvil::ibis::render_header {header linesName} {
     upvar 1 $linesName lines
     set file_name [required $header file_name "the header"]
     set fault [file_name_fault $file_name $out(version)]
-    if {$fault ne ""} {
-        ::anvil::fail $fault
+    if {[llength $fault] > 0} {
+        ::anvil::fail [lindex $fault 2]
     }
     lappend lines [keyword_line "IBIS Ver" $out(version)]
     lappend lines [keyword_line "File Name" $file_name]
