@@ -3,15 +3,19 @@
 TCLSH := tclsh
 ANVIL := $(TCLSH) bin/anvil
 CELLS := sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
-MODELS := xres4v2_input
+MODELS := xres4v2_input gpiov2_output
 FILES := sky130_fd_io.ibs
 
-.PHONY: all netlist extract assemble check signoff test clean
+PLOTS_VENV := build/plots-venv
+PLOTS_PYTHON := $(PLOTS_VENV)/bin/python3
+
+.PHONY: all netlist extract assemble check built-tests signoff plots test clean
 
 all: signoff
 
 netlist:
 	for cell in $(CELLS); do $(ANVIL) netlist $$cell || exit 1; done
+	$(ANVIL) modes sky130_fd_io__top_gpiov2
 
 extract: netlist
 	for model in $(MODELS); do $(ANVIL) extract $$model || exit 1; done
@@ -31,11 +35,26 @@ check: assemble
 		done; \
 	done
 
+# tests that read what make has just built
+built-tests: check
+	$(TCLSH) tests/all.tcl built/fixtures.test
+
 # signoff exits 0 on OPEN, so its last line is checked here
-signoff: check
+signoff: built-tests
 	signoff run signoff/anvil.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "make: signoff did not pass"; exit 1; }
 	$(ANVIL) signoff-check build/signoff/anvil
+
+# matplotlib goes into a venv under build/, because CI runs with an empty HOME
+$(PLOTS_PYTHON):
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib==3.11.2
+
+# draws what the last make built; signoff's playback runs are read from where it left them
+plots: $(PLOTS_PYTHON)
+	rm -rf build/plots
+	$(TCLSH) scripts/plot_data.tcl build/ibis/work/sky130_fd_io.ibs build/playback build/plots/data
+	$(PLOTS_PYTHON) scripts/plot.py build/plots/data build/plots
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -4,7 +4,10 @@ set files {
     sky130_fd_io.ibs {
         file_rev 0.1
         date "December 19, 2026"
-        components {sky130_fd_io__top_xres4v2 {xres4v2_input}}
+        components {
+            sky130_fd_io__top_xres4v2 {xres4v2_input}
+            sky130_fd_io__top_gpiov2 {gpiov2_output}
+        }
     }
 }
 

@@ -8,6 +8,23 @@ set supplies {
     VSSIO 0  VSSIO_Q 0  VSSD 0  VSSA 0
 }
 
+# Probe settings of each cell, under which the output follows its input. anvil modes measures
+# the drive-mode codes and finds the slew control from these settings.
+set cells {
+    sky130_fd_io__top_gpiov2 {
+        vcc VDDIO
+        input OUT
+        controls {
+            OE_N 0 ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
+            ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 1 IB_MODE_SEL 0 VTRIP_SEL 0
+            ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0 SLOW 0
+        }
+    }
+}
+
+# Pin settings of each model. A driver model names its drive mode and slew by the class that
+# anvil modes measured, never by a code or a pin, and model_config turns the classes into pin
+# settings from build/netlist/CELL.modes.
 # EN_VDDIO_SIG_H high puts the xres4v2 input buffer in its VDDIO mode, the mode of a 3.3 V board
 set models {
     xres4v2_input {
@@ -16,5 +33,19 @@ set models {
         vcc VDDIO
         receiver XRES_H_N
         controls {ENABLE_H 1 ENABLE_VDDIO 1 EN_VDDIO_SIG_H 1 INP_SEL_H 0 DISABLE_PULLUP_H 1 FILT_IN_H 0}
+    }
+    gpiov2_output {
+        cell sky130_fd_io__top_gpiov2
+        model_type Output
+        vcc VDDIO
+        input OUT
+        drive {pullup strong pulldown strong}
+        slew fast
+        disabled {OE_N 1}
+        controls {
+            OE_N 0 ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
+            ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 1 IB_MODE_SEL 0 VTRIP_SEL 0
+            ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
+        }
     }
 }

@@ -32,15 +32,15 @@ Findings of the first review
      - high
      - Every corner is swept from -4.2 V to 7.2 V and each table gets one grid of at most 100 rows
        chosen from all three corners.
-     - tests ``extract-clamps-shared-grid`` and ``extract-clamps-refuse-extrapolation``; the shared
-       time column of V-t tables is pending as ``ibis:gpiov2_output``
+     - tests ``extract-clamps-shared-grid``, ``extract-clamps-refuse-extrapolation``,
+       ``driver-vt-shared-grid`` and ``driver-stop-shared``
    * - 3
      - The finger-doubling fault was judged by the signoff bench, which plays the release file and
        so never sees the fault.
      - high
      - The fault's command plays the rebuilt typ Output model against the reference netlist.
-     - test ``netlist-extraction-copy`` (the two netlists are equal in a clean build); the fault is
-       pending as ``fault:finger_length_doubled``
+     - test ``netlist-extraction-copy`` (the two netlists are equal in a clean build); the
+       ``finger_length_doubled`` [[fault]] of ``signoff/anvil.toml``
    * - 4
      - On a fresh CI checkout ``build/`` was empty and no model was written afresh.
      - high
@@ -60,8 +60,9 @@ Findings of the first review
      - medium
      - The ratio rule stays for third-party files, and assemble checks that the pulldown plus both
        clamps reproduce the enabled-low sweep within 1 percent.
-     - pending ``qa:clamp_counted_twice``, ``fault:clamp_in_pulldown``; the identity check comes
-       with the driver tables (``ibis:gpiov2_output``)
+     - tests ``driver-identity-clean``, ``driver-identity-just-past``,
+       ``driver-identity-just-inside`` and ``driver-identity-pullup``; pending
+       ``qa:clamp_counted_twice``, ``fault:clamp_in_pulldown``
    * - 7
      - The mA-as-A fault relied on the absurd-clamp limit, which depends on the true clamp current.
      - medium
@@ -86,7 +87,8 @@ Findings of the first review
      - high
      - Rows are per cell and enter the lock as models pass. The xres4v2 Input model carries the
        first locked rows.
-     - the ``playback_xres`` rows in ``make``; pending ``ibis:gpiov2_output``
+     - the ``playback_xres`` rows in ``make``; the ``ibis:gpiov2_output/CORNER`` rows of
+       ``signoff/pending`` with the figures of the ``playback_gpio`` bench
    * - 11
      - With KLU, two gpiov2 transients stopped and every I-V ramp stalled or failed.
      - medium
@@ -118,7 +120,8 @@ Findings of the second reading
      - high
      - Assemble writes every built model to the working file, and the release file leaves out the
        listed misses.
-     - ``make`` (``build/ibis/work/`` and ``build/ibis/``); the faults that read it are pending
+     - ``make`` (``build/ibis/work/`` and ``build/ibis/``); the ``finger_length_doubled``
+       [[fault]], which plays the listed gpiov2_output model from the working file
    * - 14
      - A run keyed on its deck alone was answered from the cache after the netlist changed.
      - high
@@ -143,8 +146,8 @@ Cases of the second review of the plan
 --------------------------------------
 
 These cases were read from the plan. R1 and R2 were checked with the shortest simulation that
-shows them. R3 concerns the gpiov2 driver, which is not built yet, and rests on the plan's own
-measurements of the plain gpiov2 Output model.
+shows them. R3 rested on the plan's own measurements of the plain gpiov2 Output model, and the
+``playback_gpio`` bench now measures the same miss (``reports/playback/``).
 
 .. list-table::
    :header-rows: 1
@@ -181,4 +184,53 @@ measurements of the plain gpiov2 Output model.
      - high
      - The fault's command compares the rebuilt model with the reference pad on the two 50 ohm
        fixtures within 60 mV, and the binding loads stay as they are.
-     - pending ``fault:finger_length_doubled``, whose row carries this rule
+     - the ``finger_length_doubled`` [[fault]], whose command is
+       ``anvil playback ... --fixtures --judge`` and whose comment gives this reason
+
+Findings of the reading of the work items
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - A clamp current left in the pulldown makes assemble's identity check refuse the model, so
+       no file carries the fault and the rule it names is never raised.
+     - high
+     - Assemble faults act after assemble's own checks, the identity check refusing a clamp in the
+       pulldown is a test of its own, and assemble deletes its old files before writing.
+     - test ``driver-identity-clamp-in-pulldown``; the assemble faults are pending as
+       ``fault:clamp_in_pulldown`` and the other ``fault:`` rows
+   * - 18
+     - A falling table that ends at 0 V gives a settling band of microvolts, so the settling rule
+       would raise an error on the release file.
+     - high
+     - Settling is measured in a band of 1 percent of the swing around the final value.
+     - pending ``qa:settling``
+   * - 19
+     - A typ-only re-extraction lacked the min and max columns and the shared stop time, so the
+       finger fault's build failed.
+     - high
+     - A typ-only extraction takes the shared stop time and the min and max runs from the clean
+       build's index.
+     - tests ``driver-typ-only`` and ``driver-typ-only-without-index``; the
+       ``finger_length_doubled`` [[fault]]
+   * - 20
+     - The deck title and run folder name the model, so the Output and 3-state decks never share a
+       run and the 3-state model would cost about 26 CPU minutes more.
+     - high
+     - Nothing model-specific enters a deck or a run folder, and each model keeps an index of its
+       run keys.
+     - pending ``extract:shared_runs``; the 3-state model is pending as ``ibis:gpiov2_3state``
+   * - 21
+     - At VDDIO = 3.3 V a threshold of half VDDIO and a fixed 1.65 V read the same, so the input
+       buffer mode could not be chosen by measurement.
+     - medium
+     - Each input-buffer mode is run at VDDIO of 3.0 V and 3.6 V and classified by its slope.
+     - pending ``ibis:gpiov2_io``

@@ -23,3 +23,18 @@ proc scratch_dir {name} {
 proc near {a b {relative 1e-9}} {
     expr {abs($a - $b) <= $relative * max(abs($a), abs($b), 1e-30)}
 }
+
+# A case that fails stays in as a listed miss. It passes while it fails and signoff/pending
+# lists it as test:NAME, and fails when it passes again, so that its row is removed.
+proc listed_miss {name description body expected} {
+    set status [catch {uplevel #0 $body} result]
+    set passes [expr {$status == 0 && $result eq $expected}]
+    set keys [lmap row [::anvil::pending::read] {lindex $row 0}]
+    set listed [expr {"test:$name" in $keys}]
+    if {!$passes} {
+        puts "MISS $name: [string range $result 0 400]"
+    }
+    set outcome [expr {$passes ? ($listed ? "passes now, remove test:$name from signoff/pending" : "passes, so it is no listed miss")
+        : ($listed ? "listed miss" : "fails and signoff/pending does not list test:$name: $result")}]
+    test $name "$description (listed miss while it fails)" -body [list return $outcome] -result "listed miss"
+}

@@ -152,4 +152,113 @@ test playback-overdrive-sees-clamps {clamps scaled by 0.1 pass the 33 ohm load a
         [expr {[dict get $errors overdrive rising] > 60 && [dict get $errors overdrive falling] > 60}]
 } -result {1 1}
 
+# driver bench
+test playback-driver-loads {the 33 ohm load ends at Vcc/2 and the line load saves its far end} -body {
+    set settings [::anvil::playback::settings]
+    set r33 [::anvil::playback::driver_load_lines [dict get $settings driver_loads r33] [dict get $settings line] 3.3]
+    set line [::anvil::playback::driver_load_lines [dict get $settings driver_loads line] [dict get $settings line] 3.3]
+    list $r33 [lindex $line 1] [regexp {T_line pad 0 far 0 Z0=50 TD=1e-9} [lindex $line 0]] [regexp {C_far far 0 5e-12} [lindex $line 0]]
+} -result {{{R_load pad termination 33
+V_termination termination 0 1.65} {}} v(far) 1 1}
+
+test playback-driver-unknown-load {a load of unknown kind is refused} -body {
+    ::anvil::playback::driver_load_lines {kind inductor} {z0 50 delay 1e-9} 3.3
+} -returnCodes error -result {unknown driver load kind inductor}
+
+proc waveform_model {risingEdge fallingEdge} {
+    set waveforms {}
+    foreach {edge scale} [list Rising $risingEdge Falling $fallingEdge] {
+        set rows {}
+        for {set k 0} {$k <= 400} {incr k} {
+            set t [expr {$k * 1e-11}]
+            set share [expr {min(1.0, max(0.0, ($t - 1e-9) / $scale * 0.6 + 0.2))}]
+            set v [expr {$edge eq "Rising" ? 3.0 * $share : 3.0 * (1.0 - $share)}]
+            lappend rows [list $t $v $v $v]
+        }
+        lappend waveforms [dict create edge $edge r_fixture 50 v_fixture 0 rows $rows]
+    }
+    dict create name test_driver waveforms $waveforms
+}
+
+test playback-driver-window {the window steps a 25th of the shortest edge scale to 4 scales past that table's 80 percent point} -body {
+    # rising: 0.6 of the swing in 120 ps from 20 percent at 1 ns, so 80 percent at 1.12 ns and a
+    # 4.8 ps step to 1.6 ns; falling: 1.2 ns, 48 ps to 2.2 + 4.8 = 7 ns
+    set model [waveform_model 120e-12 1.2e-9]
+    list [lmap value [::anvil::playback::driver_window $model typ rising] {format %.3g $value}] \
+        [lmap value [::anvil::playback::driver_window $model typ falling] {format %.3g $value}]
+} -result {{4.8e-12 1.6e-09} {4.8e-11 7e-09}}
+
+test playback-driver-window-fastest {of two tables of one edge, the faster sets the window, in both orders} -body {
+    # the second table moves 0.6 of its swing in 1.2 ns from 1 ns: its 80 percent point, 2.2 ns,
+    # is later, but the 120 ps table is faster and sets 4.8 ps to 1.6 ns
+    set fast [lindex [dict get [waveform_model 120e-12 1.2e-9] waveforms] 0]
+    set slow [dict replace $fast rows [dict get [lindex [dict get [waveform_model 1.2e-9 1.2e-9] waveforms] 0] rows]]
+    list [lmap value [::anvil::playback::driver_window [dict create name two waveforms [list $fast $slow]] typ rising] {format %.3g $value}] \
+        [lmap value [::anvil::playback::driver_window [dict create name two waveforms [list $slow $fast]] typ rising] {format %.3g $value}]
+} -result {{4.8e-12 1.6e-09} {4.8e-12 1.6e-09}}
+
+# Finished jobs of made-up driver runs: the model lags the transistor by lag at the pad and by
+# far_lag at the far end of the line
+proc driver_done {lag farLag} {
+    set done {}
+    foreach load {r33 line fixture_gnd} {
+        foreach edge {rising falling} {
+            foreach side {transistor behavioral} {
+                set shift [expr {$side eq "behavioral" ? $lag : 0.0}]
+                set farShift [expr {$side eq "behavioral" ? $farLag : 0.0}]
+                set times {}
+                set pad {}
+                set far {}
+                for {set k 0} {$k <= 220} {incr k} {
+                    set t [expr {$k * 1e-10}]
+                    lappend times $t
+                    foreach {name delay} [list pad $shift far [expr {$farShift + 1e-9}]] {
+                        set share [expr {min(1.0, max(0.0, ($t - 2.05e-9 - $delay) / 1e-9))}]
+                        lappend $name [expr {$edge eq "rising" ? 3.3 * $share : 3.3 * (1.0 - $share)}]
+                    }
+                }
+                set values [dict create time $times v(pad) $pad]
+                set columns {time v(pad)}
+                if {$load eq "line"} {
+                    dict set values v(far) $far
+                    lappend columns v(far)
+                }
+                lappend done [dict create meta [dict create model test_driver load $load edge $edge side $side \
+                    vcc 3.3 start 2e-9 ramp 1e-10 end 2.2e-8 far [expr {$load eq "line"}] crossing [expr {$load ne "fixture_gnd"}]] \
+                    data [dict create columns $columns values $values]]
+            }
+        }
+    }
+    return $done
+}
+
+test playback-driver-figures {the worst of pad and far end is found in both orders, crossings from the input's midpoint} -body {
+    # a 1 ns ramp from 3.3 V: 20 ps of lag is 66 mV; the input's midpoint is 2.05 ns, so the
+    # transistor crosses Vmeas 0.5 ns after it at the pad (25 ps bound) and 1.5 ns after it at
+    # the far end (75 ps bound): 10 ps at the pad is 0.4, 20 ps at the pad 0.8
+    set first [::anvil::playback::driver_figures test_driver [driver_done 10e-12 20e-12]]
+    set second [::anvil::playback::driver_figures test_driver [driver_done 20e-12 10e-12]]
+    set far [lsearch -inline [dict get $first rows] {*point far*}]
+    list [format %.1f [dict get $first voltage_error_mv]] [format %.1f [dict get $second voltage_error_mv]] \
+        [format %.3f [dict get $first crossing_ratio]] [format %.3f [dict get $second crossing_ratio]] \
+        [format %.1f [expr {[dict get $far crossing transistor] * 1e12}]] [llength [dict get $first rows]]
+} -result {66.0 66.0 0.400 0.800 1500.0 8}
+
+test playback-driver-fixture-no-crossing {a fixture load carries a voltage error and no crossing} -body {
+    set figures [::anvil::playback::driver_figures test_driver [driver_done 10e-12 10e-12]]
+    lmap row [dict get $figures rows] {
+        if {[dict get $row load] ne "fixture_gnd"} continue
+        list [dict get $row crossing] [format %.1f [dict get $row voltage error_mv]]
+    }
+} -result {{{} 33.0} {{} 33.0}}
+
+test playback-judge {a model past either bound is named with its figures, one without a crossing by its voltage alone} -body {
+    ::anvil::playback::misses [dict create typ [dict create a {crossing_ratio 1.01 voltage_error_mv 10.0} \
+        b {crossing_ratio 0.5 voltage_error_mv 60.0} c {crossing_ratio {} voltage_error_mv 60.1} d {crossing_ratio 0.2 voltage_error_mv 5.0}]]
+} -result {{a misses at typ: crossing ratio 1.010, voltage error 10.0 mV} {c misses at typ: crossing not measured, voltage error 60.1 mV}}
+
+test playback-figures-without-crossing {figure lines leave out a crossing that was not measured} -body {
+    ::anvil::playback::figure_lines [dict create first {crossing_ratio {} voltage_error_mv 5.0}] {}
+} -result {{first_voltage_error_mv = 5}}
+
 cleanupTests

@@ -17,6 +17,15 @@ proc config_with_rows {rows} {
     return $changed
 }
 
+# The project's configuration without the gpiov2 bench
+proc config_without_gpio_bench {} {
+    set changed $::config
+    dict set changed bench [lmap bench [dict get $::config bench] {
+        expr {[dict get $bench cell] eq "sky130_fd_io__top_gpiov2" ? [continue] : $bench}
+    }]
+    return $changed
+}
+
 proc binding_rows {crossing voltage} {
     list \
         [dict create name xres_crossing figure playback_xres.crossing_ratio max $crossing] \
@@ -37,8 +46,8 @@ proc run_case {name} {
 
 # rows
 
-test signoff-project-rows {the project's configuration with its written Input model has no row problem} -body {
-    ::anvil::signoff::row_problems $config $written {}
+test signoff-project-rows {the project's configuration with its written Input model and its listed Output model has no row problem} -body {
+    ::anvil::signoff::row_problems $config $written $listed
 } -result {}
 
 test signoff-written-cell-without-binding-rows {a written model whose cell has no binding rows} -body {
@@ -46,7 +55,7 @@ test signoff-written-cell-without-binding-rows {a written model whose cell has n
 } -result {{cell sky130_fd_io__top_xres4v2 has a written model but no binding row on playback_xres.crossing_ratio} {cell sky130_fd_io__top_xres4v2 has a written model but no binding row on playback_xres.voltage_error_mv}}
 
 test signoff-written-cell-without-bench {a written model of a cell with no playback bench} -body {
-    ::anvil::signoff::row_problems $config $listed {}
+    ::anvil::signoff::row_problems [config_without_gpio_bench] $listed {}
 } -result {{cell sky130_fd_io__top_gpiov2 has a written model but no playback bench}}
 
 test signoff-binding-rows-are-not-stretch {stretch rows on the cell figures do not stand for binding rows} -body {
@@ -69,7 +78,7 @@ test signoff-listed-with-binding-model-rows {rows on a listed model's figures wi
 } -result 2
 
 test signoff-listed-without-bench {a listed model of a cell with no playback bench} -body {
-    llength [::anvil::signoff::row_problems $config $written $listed]
+    llength [::anvil::signoff::row_problems [config_without_gpio_bench] $written $listed]
 } -result 2
 
 test signoff-bounds-exact {bounds of exactly 1 and 60 mV} -body {

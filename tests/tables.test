@@ -264,4 +264,22 @@ test difference-outside {a window past either waveform is refused} -body {
     ::anvil::tables::max_abs_difference {*}$ramp_a {*}$ramp_b 0.0 1.5e-9 10e-12
 } -returnCodes error -match glob -result {point * lies after the last x*}
 
+# edge scale
+test tables-edge-scale-staged {a staged edge is scaled by its steepest slope where that is shorter than 20 to 80 percent} -body {
+    # 0 to 1 V in 100 ps, then to 3 V over 2 ns: 20 to 80 percent is 60 ps to 1.5 ns, 1.44 ns,
+    # and 60 percent of the swing at the first stage's 10 V/ns takes 180 ps
+    set times {0 1e-10 2.1e-9}
+    set volts {0 1.0 3.0}
+    list [lmap t [::anvil::tables::edge_times $times $volts test] {format %.4g $t}] \
+        [format %.4g [::anvil::tables::edge_scale $times $volts test]]
+} -result {{6e-11 1.5e-09} 1.8e-10}
+
+test tables-edge-scale-ramp {a straight ramp is scaled by its 20 to 80 percent time, in both directions} -body {
+    list [format %.4g [::anvil::tables::edge_scale {0 1e-9} {0 2.0} test]] [format %.4g [::anvil::tables::edge_scale {0 1e-9} {2.0 0} test]]
+} -result {6e-10 6e-10}
+
+test tables-edge-scale-flat {a waveform that does not move has no edge} -body {
+    ::anvil::tables::edge_scale {0 1e-9} {1.0 1.02} flat
+} -returnCodes error -result {flat: the pad moves only 0.0200 V}
+
 cleanupTests

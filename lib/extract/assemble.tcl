@@ -72,10 +72,10 @@ proc ::anvil::extract::input_model {model} {
     set capacitances [dict create]
     set trips [dict create]
     dict for {name corner} $corners {
-        if {![dict exists $index $name]} {
+        if {![dict exists $index corners $name]} {
             ::anvil::fail "$model has no runs at corner $name"
         }
-        set runs [dict get $index $name]
+        set runs [dict get $index corners $name]
         dict set vccs $name [vcc $config $corner]
         set curve [iv_curve [dict get $runs iv]]
         dict set curves $name $curve
@@ -123,6 +123,9 @@ proc ::anvil::extract::assemble {file} {
     set entry [dict get $config files $file]
     set misses [::anvil::pending::misses [::anvil::pending::read]]
 
+    # a refused model must not leave an older file behind for a check to read
+    file delete [file join $::anvil::root build ibis work $file] [file join $::anvil::root build ibis $file]
+
     set models {}
     set components {}
     set releaseModels {}
@@ -132,10 +135,11 @@ proc ::anvil::extract::assemble {file} {
         set written {}
         foreach name $names {
             set type [dict get [model_config $name] model_type]
-            if {$type ne "Input"} {
-                ::anvil::fail "model $name: assembling $type models is not built yet"
+            switch -- $type {
+                Input {set model [input_model $name]}
+                Output {set model [driver_model $name]}
+                default {::anvil::fail "model $name: assembling $type models is not built yet"}
             }
-            set model [input_model $name]
             lappend models $model
             if {[dict exists $misses $name]} {
                 lappend omitted $name
@@ -169,21 +173,42 @@ proc ::anvil::extract::write_report {file models omitted corners} {
     set text "# $file\n\n"
     append text "Written by `anvil assemble $file` at commit [::anvil::git_commit].\n"
     append text "Models left out of the release file: [expr {[llength $omitted] ? [join $omitted {, }] : {none}}].\n"
+    set columns {typ 0 min 1 max 2}
     foreach model $models {
         append text "\n## [dict get $model name]\n\n"
-        append text "| corner | C_comp (fF) | rising trip (V) | falling trip (V) |\n|---|---|---|---|\n"
-        set columns {typ 0 min 1 max 2}
-        dict for {name corner} $corners {
-            set column [dict get $columns [dict get $corner column]]
-            set capacitance [lindex [dict get $model c_comp] $column]
-            lassign [dict get $model trips $name] rising falling
-            append text "| $name | [format %.1f [expr {$capacitance * 1e15}]] | [format %.3f $rising] | [format %.3f $falling] |\n"
+        if {[dict get $model model_type] eq "Input"} {
+            append text "| corner | C_comp (fF) | rising trip (V) | falling trip (V) |\n|---|---|---|---|\n"
+            dict for {name corner} $corners {
+                set column [dict get $columns [dict get $corner column]]
+                set capacitance [lindex [dict get $model c_comp] $column]
+                lassign [dict get $model trips $name] rising falling
+                append text "| $name | [format %.1f [expr {$capacitance * 1e15}]] | [format %.3f $rising] | [format %.3f $falling] |\n"
+            }
+            append text "\nVinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold every trip point above.\n"
+        } else {
+            append text "| corner | C_comp (fF) | rising dV (V) | rising dt (ps) | falling dV (V) | falling dt (ps) |\n|---|---|---|---|---|---|\n"
+            set ramp [dict get $model ramp]
+            dict for {name corner} $corners {
+                set column [dict get $columns [dict get $corner column]]
+                append text "| $name | [format %.1f [expr {[lindex [dict get $model c_comp] $column] * 1e15}]] |\
+                    [format %.4f [lindex [dict get $ramp dv_r] $column]] | [format %.1f [expr {[lindex [dict get $ramp dt_r] $column] * 1e12}]] |\
+                    [format %.4f [lindex [dict get $ramp dv_f] $column]] | [format %.1f [expr {[lindex [dict get $ramp dt_f] $column] * 1e12}]] |\n"
+            }
+            append text "\n\[Ramp\] is the 20 to 80 percent swing into 50 ohm to the opposite rail. Pulldown plus both\n"
+            append text "clamps reproduce the enabled-low sweep, and pullup plus both clamps the enabled-high sweep,\n"
+            append text "within 1 percent or 1 uA at every row inside each corner's -Vcc to 2Vcc.\n"
         }
-        append text "\nVinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold every trip point above.\n"
-        append text "\n| table | rows | first (V) | last (V) |\n|---|---|---|---|\n"
+        append text "\n| table | rows | first | last |\n|---|---|---|---|\n"
         foreach table [dict get $model iv] {
             set rows [dict get $table rows]
-            append text "| [dict get $table keyword] | [llength $rows] | [lindex $rows 0 0] | [lindex $rows end 0] |\n"
+            append text "| \[[dict get $table keyword]\] | [llength $rows] | [lindex $rows 0 0] V | [lindex $rows end 0] V |\n"
+        }
+        if {[dict exists $model waveforms]} {
+            foreach waveform [dict get $model waveforms] {
+                set rows [dict get $waveform rows]
+                append text "| \[[dict get $waveform edge] Waveform\] into [dict get $waveform r_fixture] ohm to [dict get $waveform v_fixture] V |\
+                    [llength $rows] | [format %.4g [expr {[lindex $rows 0 0] * 1e9}]] ns | [format %.4g [expr {[lindex $rows end 0] * 1e9}]] ns |\n"
+            }
         }
     }
     ::anvil::write_text [file join $::anvil::root reports ibis [file rootname $file].md] $text

@@ -7,7 +7,8 @@ proc ::anvil::extract::net_name {port} {
     return [string tolower [regsub -all {[^A-Za-z0-9_]} $port _]]
 }
 
-# Model configuration from config/pads.tcl, with the supply table
+# Model configuration from config/pads.tcl, with the supply table. A drive or slew class becomes
+# pin settings from the cell's measured modes in build/netlist/CELL.modes.
 proc ::anvil::extract::model_config {model} {
     set pads [::anvil::config::load pads.tcl]
     if {![dict exists $pads models $model]} {
@@ -16,6 +17,10 @@ proc ::anvil::extract::model_config {model} {
     set config [dict get $pads models $model]
     dict set config name $model
     dict set config supplies [dict get $pads supplies]
+    if {[dict exists $config drive] || [dict exists $config slew]} {
+        set path [file join $::anvil::root build netlist [dict get $config cell].modes]
+        set config [resolve_modes $config $path]
+    }
     return $config
 }
 
@@ -63,10 +68,16 @@ proc ::anvil::extract::control_voltage {config corner pins port value} {
 }
 
 # SPICE lines of the instance: supplies, controls, the pad net and open ports.
-# Each supply source is named V_<net> so that its current can be saved.
-proc ::anvil::extract::dut_lines {config corner pins padNet} {
+# Each supply source is named V_<net> so that its current can be saved. sources maps a
+# control port to the value of its source (a level or a pwl), in place of its setting.
+proc ::anvil::extract::dut_lines {config corner pins padNet {sources {}}} {
     set cell [dict get $config cell]
     set controls [dict get $config controls]
+    dict for {port value} $sources {
+        if {![dict exists $pins $port] || [dict get $pins $port role] in {supply pad output}} {
+            ::anvil::fail "$port of $cell is not a control input that a source can drive"
+        }
+    }
     set lines {}
     set nodes {}
     dict for {port role} $pins {
@@ -83,7 +94,9 @@ proc ::anvil::extract::dut_lines {config corner pins padNet} {
                 lappend lines "R_$net $net 0 1e9"
             }
             default {
-                if {[dict exists $controls $port]} {
+                if {[dict exists $sources $port]} {
+                    lappend lines "V_$net $net 0 [dict get $sources $port]"
+                } elseif {[dict exists $controls $port]} {
                     lappend lines "V_$net $net 0 [control_voltage $config $corner $pins $port [dict get $controls $port]]"
                 } elseif {[dict exists [dict get $config supplies] $port]} {
                     # a supply port that no device bulk reaches is still tied to its rail

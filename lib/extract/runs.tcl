@@ -7,9 +7,11 @@ namespace eval ::anvil::extract {
     variable sweep_low -4.2
     variable sweep_high 7.2
 
-    # ramp time per direction, and at most 10 mV of pad voltage per time step
+    # ramp time per direction, and at most 10 mV of pad voltage per time step; the gpiov2
+    # pad costs about 40 ms a step in its ramps, so driver models take 20 mV
     variable iv_ramp_seconds 20e-6
     variable iv_step_volts 0.01
+    variable iv_step_volts_driver 0.02
 
     # C_comp ramp: 1 ns from 0 to Vcc after 2 ns at 0 V, 5 ps steps
     variable ccomp_start 2e-9
@@ -32,17 +34,20 @@ proc ::anvil::extract::netlist_copy {cell} {
     return $target
 }
 
-proc ::anvil::extract::iv_job {config corner netlist pins base} {
+proc ::anvil::extract::iv_job {config corner netlist pins base {stepVolts ""}} {
     variable sweep_low
     variable sweep_high
     variable iv_ramp_seconds
     variable iv_step_volts
+    if {$stepVolts eq ""} {
+        set stepVolts $iv_step_volts
+    }
     set span [expr {$sweep_high - $sweep_low}]
     set rate [expr {$span / $iv_ramp_seconds}]
     set low [expr {-$sweep_low / $rate}]
     set high [expr {$low + $iv_ramp_seconds}]
     set end [expr {$high + $iv_ramp_seconds}]
-    set step [expr {$iv_step_volts / $rate}]
+    set step [expr {$stepVolts / $rate}]
     set vcc [net_name [dict get $config vcc]]
     set deck [::anvil::sim::render iv_ramp.sp [dict create \
         TITLE "[dict get $config name] [dict get $corner column] I-V" \
@@ -92,19 +97,35 @@ proc ::anvil::extract::threshold_job {config corner netlist pins base} {
     return $job
 }
 
-# Runs every corner of a model and writes build/runs/MODEL/index.tcl
-proc ::anvil::extract::extract {model} {
+# Runs every corner of a model, or only the corners named, and writes build/runs/MODEL/index.tcl
+proc ::anvil::extract::extract {model {only {}}} {
     set config [model_config $model]
+    set base [file join $::anvil::root build runs $model]
+    set indexPath [file join $base index.tcl]
+    switch -- [dict get $config model_type] {
+        Input {
+            if {[llength $only] > 0} {
+                ::anvil::fail "$model: a partial extraction is built for driver models only"
+            }
+            return [extract_input $config $base $indexPath]
+        }
+        Output {
+            return [extract_driver $config $base $indexPath $only]
+        }
+        default {
+            ::anvil::fail "model $model: extracting [dict get $config model_type] models is not built yet"
+        }
+    }
+}
+
+proc ::anvil::extract::extract_input {config base indexPath} {
     set cell [dict get $config cell]
     set pins [pins_of $cell]
     set netlist [netlist_copy $cell]
-    set kinds [expr {[dict get $config model_type] eq "Input" ? {iv ccomp threshold} : {iv ccomp}}]
-
     set jobs {}
     dict for {name corner} [::anvil::config::corners] {
-        set base [file join $::anvil::root build runs $model $name]
-        foreach kind $kinds {
-            lappend jobs [${kind}_job $config $corner $netlist $pins $base]
+        foreach kind {iv ccomp threshold} {
+            lappend jobs [${kind}_job $config $corner $netlist $pins [file join $base $name]]
         }
     }
     set done [::anvil::sim::run_all $jobs]
@@ -113,23 +134,16 @@ proc ::anvil::extract::extract {model} {
     foreach job $done {
         set corner [lindex [file split [dict get $job folder]] end-1]
         set meta [dict get $job meta]
-        dict set meta folder [file join build runs $model $corner [file tail [dict get $job folder]]]
+        dict set meta folder [relative [dict get $job folder]]
         dict set index $corner [dict get $meta kind] $meta
     }
-    ::anvil::write_text [file join $::anvil::root build runs $model index.tcl] $index\n
-    return $index
+    set result [dict create corners $index]
+    ::anvil::write_text $indexPath $result\n
+    return $result
 }
 
 proc ::anvil::extract::read_index {model} {
-    set path [file join $::anvil::root build runs $model index.tcl]
-    if {![file exists $path]} {
-        ::anvil::fail "build/runs/$model/index.tcl is missing; run anvil extract $model first"
-    }
-    set index [string trim [::anvil::read_text $path]]
-    if {[catch {dict size $index}]} {
-        ::anvil::fail "build/runs/$model/index.tcl is garbled"
-    }
-    return $index
+    return [read_index_file [file join $::anvil::root build runs $model index.tcl]]
 }
 
 # A true dc sweep over the ramp's range, the second simulation that the ramp is compared with

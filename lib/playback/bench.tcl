@@ -123,7 +123,7 @@ proc ::anvil::playback::receiver_figures {name done} {
 }
 
 # Plays every model of a cell in the working file at one corner or, outside signoff, at each
-proc ::anvil::playback::play_cell {workPath releasePath cell {models {}} {corners {}}} {
+proc ::anvil::playback::play_cell {workPath releasePath cell {models {}} {corners {}} {loads driver_loads}} {
     set work [::anvil::ibis::read $workPath]
     set released [cell_models [::anvil::ibis::read $releasePath] $cell]
     if {[llength $models] == 0} {
@@ -153,6 +153,8 @@ proc ::anvil::playback::play_cell {workPath releasePath cell {models {}} {corner
     }
 
     set results [dict create]
+    set runs [dict create]
+    set kinds [dict create]
     dict for {name entry} $plan {
         lassign $entry corner header netlist base
         set jobs {}
@@ -161,18 +163,25 @@ proc ::anvil::playback::play_cell {workPath releasePath cell {models {}} {corner
             if {[dict get $config cell] ne $cell} {
                 ::anvil::fail "model $modelName belongs to [dict get $config cell], not $cell"
             }
-            if {[dict get $config model_type] ne "Input"} {
-                ::anvil::fail "model $modelName: playback of [dict get $config model_type] models is not built yet"
+            switch -- [dict get $config model_type] {
+                Input {set kind receiver}
+                Output {set kind driver}
+                default {::anvil::fail "model $modelName: playback of [dict get $config model_type] models is not built yet"}
             }
-            lappend jobs {*}[receiver_jobs [find_model $work $modelName] $config $corner \
-                [dict get $corner column] $header $netlist $base]
+            dict set kinds $modelName $kind
+            set arguments [list [find_model $work $modelName] $config $corner [dict get $corner column] $header $netlist $base]
+            if {$kind eq "driver"} {
+                lappend arguments $loads
+            }
+            lappend jobs {*}[${kind}_jobs {*}$arguments]
         }
         set done [::anvil::sim::run_all $jobs]
+        dict set runs $name [lmap job $done {dict merge [dict get $job meta] [dict create folder [dict get $job folder]]}]
         foreach modelName $models {
-            dict set results $name $modelName [receiver_figures $modelName $done]
+            dict set results $name $modelName [[dict get $kinds $modelName]_figures $modelName $done]
         }
     }
-    return [dict create results $results released $released models $models]
+    return [dict create results $results released $released models $models runs $runs]
 }
 
 # Figure lines as signoff reads them, for one corner's results
@@ -181,9 +190,12 @@ proc ::anvil::playback::figure_lines {corner released} {
     set cellRatio ""
     set cellError ""
     dict for {model figures} $corner {
-        lappend lines "${model}_crossing_ratio = [format %.4g [dict get $figures crossing_ratio]]"
+        # the fixture loads measure no crossing, and a figure that was not measured is not printed
+        if {[dict get $figures crossing_ratio] ne ""} {
+            lappend lines "${model}_crossing_ratio = [format %.4g [dict get $figures crossing_ratio]]"
+        }
         lappend lines "${model}_voltage_error_mv = [format %.4g [dict get $figures voltage_error_mv]]"
-        if {$model in $released} {
+        if {$model in $released && [dict get $figures crossing_ratio] ne ""} {
             set cellRatio [expr {$cellRatio eq "" ? [dict get $figures crossing_ratio] : max($cellRatio, [dict get $figures crossing_ratio])}]
             set cellError [expr {$cellError eq "" ? [dict get $figures voltage_error_mv] : max($cellError, [dict get $figures voltage_error_mv])}]
         }
@@ -192,6 +204,22 @@ proc ::anvil::playback::figure_lines {corner released} {
     if {$cellRatio ne ""} {
         lappend lines "crossing_ratio = [format %.4g $cellRatio]"
         lappend lines "voltage_error_mv = [format %.4g $cellError]"
+    }
+    return $lines
+}
+
+# Lines naming each model and corner whose figures pass the playback bounds
+proc ::anvil::playback::misses {results} {
+    set lines {}
+    dict for {corner models} $results {
+        dict for {model figures} $models {
+            set ratio [dict get $figures crossing_ratio]
+            set error [dict get $figures voltage_error_mv]
+            set ratioText [expr {$ratio eq "" ? "crossing not measured" : [format "crossing ratio %.3f" $ratio]}]
+            if {($ratio ne "" && $ratio > $::anvil::signoff::crossing_bound) || $error > $::anvil::signoff::voltage_bound} {
+                lappend lines [format "%s misses at %s: %s, voltage error %.1f mV" $model $corner $ratioText $error]
+            }
+        }
     }
     return $lines
 }

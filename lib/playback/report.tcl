@@ -11,29 +11,37 @@ proc ::anvil::playback::made_by {command} {
     return "Made by `$command` at commit $commit."
 }
 
-proc ::anvil::playback::report_text {cornerName figures released command} {
+proc ::anvil::playback::report_text {cornerName cell figures released command} {
     set settings [settings]
     set edges [dict get $settings histogram_bins]
-    set text "# Playback at the $cornerName corner\n\n"
+    set text "# Playback of $cell at the $cornerName corner\n\n"
     append text "[made_by $command]\n"
-    append text "The same source drove the transistor pad and the behavioral model on each load, and the pad\n"
-    append text "voltages were compared every [format %g [expr {[dict get $settings sample] * 1e12}]] ps from the start of each source edge.\n"
+    append text "The same source or input edge drove the transistor pad and the behavioral model on each load,\n"
+    append text "and the voltages were compared every [format %g [expr {[dict get $settings sample] * 1e12}]] ps from the start of each edge.\n"
     append text "A crossing ratio is the Vmeas crossing error over the larger of 5 percent of the transistor's time and 2 ps.\n"
     dict for {model result} $figures {
         set status [expr {$model in $released ? "in the release file" : "left out of the release file"}]
         append text "\n## $model ($status)\n\n"
-        append text "| load | edge | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) |\n"
-        append text "|---|---|---|---|---|---|---|---|\n"
+        append text "| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) |\n"
+        append text "|---|---|---|---|---|---|---|---|---|\n"
         set all {}
         foreach row [dict get $result rows] {
             set crossing [dict get $row crossing]
             set voltage [dict get $row voltage]
-            append text "| [dict get $row load] | [dict get $row edge] | [format %.1f [expr {[dict get $crossing transistor] * 1e12}]] |\
-                [format %.1f [expr {[dict get $crossing behavioral] * 1e12}]] | [format %.1f [expr {[dict get $crossing bound] * 1e12}]] |\
-                [format %.3f [dict get $crossing ratio]] | [format %.2f [dict get $voltage error_mv]] | [format %.3f [expr {[dict get $voltage time] * 1e9}]] |\n"
+            set point [expr {[dict exists $row point] ? [dict get $row point] : "pad"}]
+            if {$crossing eq ""} {
+                set crossingText "not measured | | | |"
+            } else {
+                set crossingText "[format %.1f [expr {[dict get $crossing transistor] * 1e12}]] |\
+                    [format %.1f [expr {[dict get $crossing behavioral] * 1e12}]] | [format %.1f [expr {[dict get $crossing bound] * 1e12}]] |\
+                    [format %.3f [dict get $crossing ratio]] |"
+            }
+            append text "| [dict get $row load] | [dict get $row edge] | $point | $crossingText\
+                [format %.2f [dict get $voltage error_mv]] | [format %.3f [expr {[dict get $voltage time] * 1e9}]] |\n"
             lappend all {*}[dict get $voltage differences]
         }
-        append text "\nWorst over loads and edges: crossing ratio [format %.3f [dict get $result crossing_ratio]],\
+        set ratio [dict get $result crossing_ratio]
+        append text "\nWorst over loads and edges: crossing ratio [expr {$ratio eq "" ? "not measured" : [format %.3f $ratio]}],\
             voltage error [format %.2f [dict get $result voltage_error_mv]] mV.\n"
         append text "\nError histogram, samples of |transistor - model| over all loads and edges:\n\n"
         set labels {}

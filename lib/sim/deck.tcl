@@ -2,7 +2,14 @@
 # A run is keyed by its rendered deck and the content of every file the deck includes,
 # so that a changed netlist or model file is never answered from an old run.
 
-namespace eval ::anvil::sim {}
+namespace eval ::anvil::sim {
+    # Edge window of the V-t and driver playback runs: breakpoints a 25th of the edge scale
+    # apart from the input edge to 4 edge scales past the 80 percent point. ngspice cuts its
+    # step to a tenth of the breakpoint spacing after every breakpoint, so each costs about
+    # four steps, and the window is kept to the edge.
+    variable edge_divisions 25
+    variable window_edges 4
+}
 
 # Model section of sky130.lib.spice for the corner's process, with its res and cap files
 proc ::anvil::sim::corner_header {corner} {
@@ -97,4 +104,33 @@ proc ::anvil::sim::run_key {deck} {
     set digest [lindex [exec sha256sum $temporary] 0]
     file delete $temporary
     return [string range $digest 0 15]
+}
+
+# Corners of a breakpoint source that holds the time step short through an edge: from the input
+# edge at start to fineEnd a step apart, then coarseStep apart to coarseEnd (none when
+# coarseStep is 0). The step divides the input ramp evenly, so that no corner falls
+# femtoseconds from the input's own corners, which stops ngspice with "timestep too small".
+proc ::anvil::sim::window_points {start ramp step fineEnd coarseStep coarseEnd stop} {
+    set divisions [expr {max(1, int(ceil($ramp / $step - 1e-9)))}]
+    set fine [expr {$ramp / $divisions}]
+    set times {}
+    set count [expr {int(ceil(($fineEnd - $start) / $fine - 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend times [expr {$start + $k * $fine}]
+    }
+    set time [lindex $times end]
+    while {$coarseStep > 0 && $time + $coarseStep <= $coarseEnd + 1e-15} {
+        set time [expr {$time + $coarseStep}]
+        lappend times $time
+    }
+    set points {0 0}
+    set level 0
+    foreach time $times {
+        if {$time >= $stop} {
+            break
+        }
+        set level [expr {1 - $level}]
+        lappend points [format %.9g $time] $level
+    }
+    return [join $points]
 }

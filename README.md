@@ -37,11 +37,17 @@ third of it inside signoff, which runs the three corners side by side.
 | command | writes |
 |---|---|
 | `bin/anvil netlist CELL` | `build/netlist/CELL.spice`, `CELL.pins`, `reports/netlist/CELL.md` |
-| `bin/anvil extract MODEL` | `build/runs/MODEL/CORNER/RUN/` and `build/runs/MODEL/index.tcl` |
+| `bin/anvil modes CELL` | `build/netlist/CELL.modes`, and the drive-mode and slew-control sections of `reports/netlist/CELL.md` |
+| `bin/anvil extract MODEL ?--corner NAME?` | `build/runs/MODEL/CORNER/RUN/` and `build/runs/MODEL/index.tcl`; `--corner` re-extracts one corner of a driver model and keeps the others and the shared V-t stop time from the index |
 | `bin/anvil assemble FILE` | `build/ibis/work/FILE`, `build/ibis/FILE` and `reports/ibis/FILE.md` |
 | `bin/anvil check ?--json? FILE...` | the findings on any IBIS file, one a line (`doc/check.md`); `make` keeps them in `build/check/` |
-| `bin/anvil playback FILE MODEL` | the playback figures, and `build/playback/CORNER.md` (`reports/playback/CORNER.md` inside signoff) |
+| `bin/anvil playback FILE MODEL ?--corner NAME? ?--fixtures? ?--judge?` | the playback figures, `build/playback/CELL/CORNER.md` and `.runs`; `--fixtures` plays a driver on its own two 50 ohm fixtures, and `--judge` exits 1 with a line for each model and corner past a bound |
 | `bin/anvil signoff-check build/signoff/anvil` | nothing; fails when the pending list disagrees with signoff's run |
+
+Inside signoff the benches write `reports/playback/CELL/CORNER.md`. `make` runs the tests of
+`tests/built/` on the files it has just built, before signoff, and `make plots` draws the I-V
+tables, the V-t tables and every playback pair into `build/plots/` with matplotlib, which it
+installs from PyPI into `build/plots-venv`.
 
 The design is described in `doc/design_review.rst` together with the findings of its review.
 
@@ -50,6 +56,7 @@ The design is described in `doc/design_review.rst` together with the findings of
 | model | cell | corners | status |
 |---|---|---|---|
 | `xres4v2_input` | `sky130_fd_io__top_xres4v2` | typ, min, max | written, played back by the bench `playback_xres` |
+| `gpiov2_output` | `sky130_fd_io__top_gpiov2` | typ, min, max | built into the working file and played by the bench `playback_gpio`; it misses the playback bounds at every corner, so it is left out of the release file and stands in `signoff/pending` with its figures |
 
-The gpiov2 models, the QA rules and the planted faults are not built yet and stand in
-`signoff/pending`.
+The gpiov2 3-state and I/O models, the QA rules and most planted faults are not built yet and
+stand in `signoff/pending`.

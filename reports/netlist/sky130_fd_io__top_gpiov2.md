@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2
 
-Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit cdcd3bd14dcc from the kit netlist
+Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit 4c127a7f5c35 from the kit netlist
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` and the bin limits of
 `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`.
 The closure holds 95 subcircuits and 1258 devices.
@@ -61,3 +61,56 @@ first PMOS whose gate it reaches.
 | VSSIO_Q | supply | kind ground |
 | VSWITCH | supply | kind power |
 | VTRIP_SEL | control | level VCCD |
+
+## Drive modes
+
+Written by `anvil modes sky130_fd_io__top_gpiov2` at commit 4c127a7f5c35. One transient at the typ
+corner holds each code of DM[2:0] for 100 ns with OUT low and then for as long with OUT high, the
+pad loaded by 1 kohm to Vcc/2. The run is of deck kind `modes_drive`, in
+`build/modes/sky130_fd_io__top_gpiov2/drive-adafe07b1a8fc64e`.
+
+With I the load current at the end of each state, the pulldown has the equivalent resistance Vpad/I
+and the pullup (Vcc - Vpad)/I. A driver below 400 ohm is strong, one above 1 Mohm is off, as is one
+that carries no current its way (open), and one between is weak.
+
+| DM[2:0] | pulldown | pad, OUT low (V) | R (ohm) | pullup | pad, OUT high (V) | R (ohm) |
+|---|---|---|---|---|---|---|
+| 000 | off | 1.6500 | 3.21e+08 | off | 1.6500 | open |
+| 001 | off | 1.6500 | open | off | 1.6500 | open |
+| 010 | strong | 0.0169 | 10.4 | weak | 1.9351 | 4786.7 |
+| 011 | weak | 1.3620 | 4729.6 | strong | 3.2463 | 33.6 |
+| 100 | strong | 0.0184 | 11.3 | off | 1.6496 | open |
+| 101 | off | 1.6501 | open | strong | 3.2465 | 33.5 |
+| 110 | strong | 0.0171 | 10.4 | strong | 3.2467 | 33.3 |
+| 111 | weak | 1.3621 | 4732.1 | weak | 1.9353 | 4784.3 |
+
+## Slew control
+
+The slew control is SLOW, fast at 0, its probe setting, and slow at 1. Each control other than OUT
+and DM[2:0] was flipped in turn from its probe setting, with DM[2:0] at 110, the code whose pullup
+and pulldown are strong. Each setting was run once from OUT low and once from OUT high, the control
+flipping after 1 ns and the input 20 ns later, and the pad loaded by 50 ohm to Vcc/2. The run is of
+deck kind `modes_slew`, in `build/modes/sky130_fd_io__top_gpiov2/slew-3656e9491e138b3e`.
+
+The levels are the pad voltages just before the input edge, and each edge is timed from 20 to 80
+percent between the levels of its own setting. SLOW is the one control whose flip keeps both levels
+within 3 percent of the probe swing of 2.242 V and makes both edges at least 1.5 times slower.
+
+| setting | low (V) | high (V) | rise (ns) | fall (ns) | finding |
+|---|---|---|---|---|---|
+| probe settings | 0.3133 | 2.5555 | 1.626 | 4.267 | |
+| ANALOG_EN 1 | 0.3133 | 2.5511 | 1.618 | 4.266 | the rising edge takes 1.00 times as long |
+| ANALOG_POL 1 | 0.3133 | 2.5555 | 1.625 | 4.314 | the rising edge takes 1.00 times as long |
+| ANALOG_SEL 1 | 0.3133 | 2.5555 | 1.627 | 4.267 | the rising edge takes 1.00 times as long |
+| ENABLE_H 0 | 1.6490 | 1.6507 | none | none | the pad does not switch |
+| ENABLE_INP_H 1 | 0.3133 | 2.5555 | 1.626 | 4.267 | the rising edge takes 1.00 times as long |
+| ENABLE_VDDA_H 1 | 0.3133 | 2.5555 | 1.626 | 4.267 | the rising edge takes 1.00 times as long |
+| ENABLE_VDDIO 0 | 0.3133 | 2.5555 | 1.626 | 4.267 | the rising edge takes 1.00 times as long |
+| ENABLE_VSWITCH_H 1 | 0.3133 | 2.5555 | 1.626 | 4.267 | the rising edge takes 1.00 times as long |
+| HLD_H_N 0 | 0.3133 | 2.5555 | none | none | the pad does not follow the input within 100 ns |
+| HLD_OVR 1 | 0.3133 | 2.5555 | 1.626 | 4.267 | the rising edge takes 1.00 times as long |
+| IB_MODE_SEL 1 | 0.3133 | 2.5555 | 1.626 | 4.267 | the rising edge takes 1.00 times as long |
+| INP_DIS 0 | 0.3133 | 2.5555 | 1.621 | 4.264 | the rising edge takes 1.00 times as long |
+| OE_N 1 | 1.6525 | 1.6504 | none | none | the pad does not switch |
+| SLOW 1 | 0.3133 | 2.5555 | 28.962 | 45.846 | slew control |
+| VTRIP_SEL 1 | 0.3133 | 2.5555 | 1.626 | 4.267 | the rising edge takes 1.00 times as long |
