@@ -401,7 +401,7 @@ test driver-typ-only {a typ-only rebuild after a change to the extraction netlis
         [llength [lindex [dict get [lindex [dict get $model iv] 0] rows] 0]]
 } -result {1 1 1 1 4 4}
 
-test driver-typ-only-extension {a typ-only rebuild whose tables outlast the shared stop time extends it once and runs the min and max tables again} -body {
+test driver-typ-only-extension {a typ-only rebuild whose tables outlast the shared stop time extends it once and probes and runs the min and max tables again} -body {
     set base [scratch_dir driver-partial-extension]
     set full [fake_extract $base]
     set path [file join $::anvil::root build netlist $::cell.spice]
@@ -436,9 +436,10 @@ test driver-typ-only-extension {a typ-only rebuild whose tables outlast the shar
     list [format %.4g [dict get $full vt_stop]] [format %.4g [dict get $partial vt_stop]] \
         [expr {[dict get $partial corners min iv_low] eq [dict get $full corners min iv_low]}] \
         [expr {[dict get $partial corners min vt_rising_gnd folder] ne [dict get $full corners min vt_rising_gnd folder]}] \
+        [expr {[dict get $partial corners max probe_falling_vcc folder] ne [dict get $full corners max probe_falling_vcc folder]}] \
         [lsort -unique [lmap name {typ min max} {format %.4g [dict get $partial corners $name vt_falling_vcc stop]}]] \
         [llength [lindex [dict get [lindex [dict get $model waveforms] 0] rows] 0]]
-} -result {4.2e-08 2.72e-07 1 1 2.72e-07 4}
+} -result {4.2e-08 2.72e-07 1 1 1 2.72e-07 4}
 
 test driver-typ-only-without-index {a typ-only extraction without a clean index is refused} -body {
     set base [scratch_dir driver-no-index]
@@ -485,13 +486,13 @@ test driver-window-grid {window corners divide the input ramp evenly and never c
     list [expr {"2.1e-09" in $times}] [expr {[::tcl::mathfunc::min {*}$steps] > 6e-12}] [lindex $times end]
 } -result {1 1 2.2e-08}
 
-test driver-table-value {a clamp table is read between rows per column, in its last interval, and held beyond its ends} -body {
+test driver-table-value {a clamp table is read between rows per column, in its last interval, and along its end segments beyond its ends} -body {
     set rows {{-1.0 -0.5 -0.4 -0.6} {0.0 0.0 0.01 -0.01} {2.0 0.2 0.3 0.4}}
     # typ at -0.25 V: -0.5 + 0.75 * 0.5 = -0.125 A; max at 1.5 V, in the last interval:
-    # -0.01 + 0.75 * 0.41 = 0.2975 A
-    list [format %.4f [::anvil::extract::table_value $rows 1 -0.25]] [format %.4f [::anvil::extract::table_value $rows 3 1.5]] \
-        [::anvil::extract::table_value $rows 2 -3.0] [::anvil::extract::table_value $rows 2 5.0]
-} -result {-0.1250 0.2975 -0.4 0.3}
+    # -0.01 + 0.75 * 0.41 = 0.2975 A; min at -3 V: -0.4 - 2 * 0.41 = -1.22 A; min at 5 V:
+    # 0.3 + 3 * 0.145 = 0.735 A
+    lmap {column x} {1 -0.25 3 1.5 2 -3.0 2 5.0} {format %.4f [::anvil::extract::table_value $rows $column $x]}
+} -result {-0.1250 0.2975 -1.2200 0.7350}
 
 file delete [file join $::anvil::root build netlist $::cell.spice] [file join $::anvil::root build netlist $::cell.pins]
 

@@ -18,7 +18,6 @@ proc ::anvil::extract::by_column {values corners} {
 # GND and POWER clamp tables of a disabled pad, split at each corner's Vcc.
 # curves: corner -> {grid currents}; vccs: corner -> Vcc
 proc ::anvil::extract::clamp_tables {curves vccs corners} {
-    variable max_iv_rows
     set highest [::tcl::mathfunc::max {*}[dict values $vccs]]
     set grid [dense_grid -$highest $highest]
 
@@ -49,16 +48,29 @@ proc ::anvil::extract::clamp_tables {curves vccs corners} {
 
     set tables {}
     foreach {keyword columns} [list "GND Clamp" $groundColumns "POWER Clamp" $powerColumns] {
-        set ordered [by_column $columns $corners]
-        set rowsX [::anvil::tables::bend_points $grid $ordered $max_iv_rows $keep]
-        set values [lmap column $ordered {::anvil::tables::resample $grid $column $rowsX}]
-        set rows {}
-        foreach x $rowsX typ [lindex $values 0] min [lindex $values 1] max [lindex $values 2] {
-            lappend rows [list $x $typ $min $max]
-        }
-        lappend tables [dict create keyword $keyword rows $rows]
+        lappend tables [dict create keyword $keyword rows [shared_rows $grid [by_column $columns $corners] $keep]]
     }
     return $tables
+}
+
+# Rows {x typ min max} of an I-V table: at most 100, where any of the three columns bends most
+proc ::anvil::extract::shared_rows {grid ordered keep} {
+    variable max_iv_rows
+    set rowsX [::anvil::tables::bend_points $grid $ordered $max_iv_rows $keep]
+    set values [lmap column $ordered {::anvil::tables::resample $grid $column $rowsX}]
+    set rows {}
+    foreach x $rowsX typ [lindex $values 0] min [lindex $values 1] max [lindex $values 2] {
+        lappend rows [list $x $typ $min $max]
+    }
+    return $rows
+}
+
+# Runs of a model at one corner from its index
+proc ::anvil::extract::runs_at {index model corner} {
+    if {![dict exists $index corners $corner]} {
+        ::anvil::fail "$model has no runs at corner $corner"
+    }
+    return [dict get $index corners $corner]
 }
 
 # One Input model from its runs
@@ -72,10 +84,7 @@ proc ::anvil::extract::input_model {model} {
     set capacitances [dict create]
     set trips [dict create]
     dict for {name corner} $corners {
-        if {![dict exists $index corners $name]} {
-            ::anvil::fail "$model has no runs at corner $name"
-        }
-        set runs [dict get $index corners $name]
+        set runs [runs_at $index $model $name]
         dict set vccs $name [vcc $config $corner]
         set curve [iv_curve [dict get $runs iv]]
         dict set curves $name $curve

@@ -194,7 +194,7 @@ proc ::anvil::extract::probe_figures {meta} {
 
 # Runs every corner of a driver model, or only those named, and writes its index. Corners not
 # named are taken from the existing index with its stop time. Should a named corner's tables
-# not settle by then, the one extension runs every corner's tables again.
+# not settle by then, the one extension probes and runs every corner's tables again.
 proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
     variable probe_stop
     variable iv_step_volts_driver
@@ -269,21 +269,10 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
         set stop [stop_time $settling]
     }
 
-    # tables, with at most one extension of the shared stop time; an extension of a partial
-    # extraction runs the tables of the corners taken from the index again, at the new stop time
+    # tables, with at most one extension of the shared stop time
     set all [::anvil::config::corners]
     for {set pass 0} {$pass < 2} {incr pass} {
         set jobs {}
-        if {$pass == 1} {
-            dict for {name runs} $kept {
-                foreach table [table_names] {
-                    dict set probes $name $table [probe_figures [dict get $runs probe_$table]]
-                }
-                dict set index $name $runs
-                dict set corners $name [dict get $all $name]
-            }
-            set kept [dict create]
-        }
         dict for {name corner} $corners {
             dict for {table figures} [dict get $probes $name] {
                 lassign [split $table _] edge fixture
@@ -317,6 +306,33 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
         }
         if {$pass == 1} {
             ::anvil::fail "V-t tables not settled after their one extension:\n[join $unsettled \n]"
+        }
+
+        # An extension of a partial extraction probes the corners taken from the index again on
+        # the current netlist, whose tails there are not known, and runs their tables at the
+        # new stop time too. Their I-V and C_comp runs stay those of the index.
+        if {[dict size $kept] > 0} {
+            set jobs {}
+            dict for {name runs} $kept {
+                dict set corners $name [dict get $all $name]
+                dict set index $name $runs
+                foreach table [table_names] {
+                    lassign [split $table _] edge fixture
+                    lappend jobs [vt_job $config [dict get $all $name] $netlist $pins [file join $base $name] \
+                        probe $edge $fixture {} $probe_stop]
+                }
+            }
+            foreach job [::anvil::sim::run_all $jobs] {
+                set name [lindex [file split [dict get $job folder]] end-1]
+                set meta [dict get $job meta]
+                dict set meta folder [relative [dict get $job folder]]
+                set table [dict get $meta edge]_[dict get $meta fixture]
+                set figures [probe_figures $meta]
+                dict set probes $name $table $figures
+                dict set index $name probe_$table $meta
+                set settling [expr {max($settling, [dict get $figures settling])}]
+            }
+            set kept [dict create]
         }
         set stop [expr {max([stop_time $settling], $stop + $stop_quantum)}]
     }

@@ -31,7 +31,6 @@ proc ::anvil::extract::driver_columns {enabled disabled vccs grid referred} {
 }
 
 proc ::anvil::extract::driver_tables {enabledHigh enabledLow disabled vccs corners} {
-    variable max_iv_rows
     set highest [::tcl::mathfunc::max {*}[dict values $vccs]]
     set grid [dense_grid -$highest [expr {2 * $highest}]]
     set keep [list 0.0]
@@ -42,27 +41,15 @@ proc ::anvil::extract::driver_tables {enabledHigh enabledLow disabled vccs corne
     set tables {}
     foreach {keyword enabled referred} [list Pulldown $enabledLow 0 Pullup $enabledHigh 1] {
         set ordered [by_column [driver_columns $enabled $disabled $vccs $grid $referred] $corners]
-        set rowsX [::anvil::tables::bend_points $grid $ordered $max_iv_rows $keep]
-        set values [lmap column $ordered {::anvil::tables::resample $grid $column $rowsX}]
-        set rows {}
-        foreach x $rowsX typ [lindex $values 0] min [lindex $values 1] max [lindex $values 2] {
-            lappend rows [list $x $typ $min $max]
-        }
-        lappend tables [dict create keyword $keyword rows $rows]
+        lappend tables [dict create keyword $keyword rows [shared_rows $grid $ordered $keep]]
     }
     return $tables
 }
 
-# Table value with the end values held beyond the rows, as the playback's pwl() reads it
+# Table value with the end segments extended, as the playback's pwl() reads it
 proc ::anvil::extract::table_value {rows column x} {
     lassign [::anvil::tables::table_column $rows $column] xs ys
-    if {$x <= [lindex $xs 0]} {
-        return [lindex $ys 0]
-    }
-    if {$x >= [lindex $xs end]} {
-        return [lindex $ys end]
-    }
-    return [::anvil::tables::interpolate $xs $ys $x]
+    return [::anvil::tables::pwl_value $xs $ys $x]
 }
 
 # Pulldown plus both clamps against the enabled-low sweep, and pullup plus both clamps
@@ -238,10 +225,7 @@ proc ::anvil::extract::driver_model_from {config index} {
     set metas [dict create]
     set temperatures [dict create]
     dict for {name corner} $corners {
-        if {![dict exists $index corners $name]} {
-            ::anvil::fail "$model has no runs at corner $name"
-        }
-        set runs [dict get $index corners $name]
+        set runs [runs_at $index $model $name]
         dict set vccs $name [vcc $config $corner]
         dict set temperatures $name [dict get $corner temp]
         foreach state {high low disabled} {

@@ -61,19 +61,17 @@ proc ::anvil::playback::pwl_lines {name nodes control rows column} {
         }
         lappend pairs "[format %.9g [lindex $row 0]], [format %.9g $value]"
     }
-    set lines [list "$name $nodes I = pwl($control,"]
-    set chunk {}
-    foreach pair $pairs {
-        lappend chunk $pair
-        if {[llength $chunk] == 4} {
-            lappend lines "+ [join $chunk {, }],"
-            set chunk {}
-        }
-    }
-    if {[llength $chunk] > 0} {
-        lappend lines "+ [join $chunk {, }],"
-    }
+    set lines [list "$name $nodes I = pwl($control," {*}[continuation_lines $pairs {, } ,]]
     lset lines end "[string range [lindex $lines end] 0 end-1])"
+    return $lines
+}
+
+# Items four to a continuation line, each line ending in suffix
+proc ::anvil::playback::continuation_lines {items separator suffix} {
+    set lines {}
+    for {set k 0} {$k < [llength $items]} {incr k 4} {
+        lappend lines "+ [join [lrange $items $k [expr {$k + 3}]] $separator]$suffix"
+    }
     return $lines
 }
 

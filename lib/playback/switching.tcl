@@ -111,12 +111,7 @@ proc ::anvil::playback::table_currents {table keyword voltages times where} {
         if {!$clamp} {
             ::anvil::fail "$where, t = [nanoseconds $time]: [format %.6g $voltage] V lies outside the $keyword table ($low to $high V)"
         }
-        set segment [expr {$voltage < $low ? 0 : [llength $xs] - 2}]
-        set x0 [lindex $xs $segment]
-        set x1 [lindex $xs $segment+1]
-        set y0 [lindex $ys $segment]
-        set y1 [lindex $ys $segment+1]
-        lappend currents [expr {$y0 + ($y1 - $y0) * ($voltage - $x0) / ($x1 - $x0)}]
+        lappend currents [::anvil::tables::pwl_value $xs $ys $voltage]
     }
     return $currents
 }
@@ -274,18 +269,7 @@ proc ::anvil::playback::switching {model column edge} {
 
 # PWL source lines; the pairs are {time value} with the time already on the grid
 proc ::anvil::playback::pwl_source_lines {name node pairs} {
-    set lines [list "$name $node 0 pwl("]
-    set chunk {}
-    foreach pair $pairs {
-        lappend chunk [join $pair]
-        if {[llength $chunk] == 4} {
-            lappend lines "+ [join $chunk {  }]"
-            set chunk {}
-        }
-    }
-    if {[llength $chunk] > 0} {
-        lappend lines "+ [join $chunk {  }]"
-    }
+    set lines [list "$name $node 0 pwl(" {*}[continuation_lines [lmap pair $pairs {join $pair}] {  } ""]]
     lset lines end "[lindex $lines end])"
     return $lines
 }

@@ -223,3 +223,20 @@ proc ::anvil::tables::reverse_to_increasing {xs ys} {
     }
     return [list $xs $ys]
 }
+
+# Value at x with the end segments extended beyond the table, as ngspice's pwl() reads a
+# behavioral table; for the clamp tables of a model, which cover only their own half
+proc ::anvil::tables::pwl_value {xs ys x} {
+    if {![finite $x]} {
+        ::anvil::fail "point [list $x] is not a finite number"
+    }
+    if {$x >= [lindex $xs 0] && $x <= [lindex $xs end]} {
+        return [value_at $xs $ys [interval $xs $x] $x]
+    }
+    set segment [expr {$x < [lindex $xs 0] ? 0 : [llength $xs] - 2}]
+    set x0 [lindex $xs $segment]
+    set x1 [lindex $xs $segment+1]
+    set y0 [lindex $ys $segment]
+    set y1 [lindex $ys $segment+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}

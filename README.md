@@ -15,7 +15,7 @@ A fresh machine needs two commands in a clone of this repository:
 `make` writes the release IBIS files to `build/ibis/` and every built model to
 `build/ibis/work/`, and requires `anvil check` to find nothing in either. The committed copies
 are under `ibis/`, and signoff holds them equal to the files just built. `.ci/run` installs
-what is missing, runs `make test` and then `make`, and prints `signoff/pending`.
+what is missing, runs `make test`, `make` and `make plots`, and prints `signoff/pending`.
 
 The project needs these tools on the machine:
 
@@ -25,6 +25,7 @@ The project needs these tools on the machine:
 | ngspice 45 | every simulation, one thread a run |
 | `signoff` | the project's sign-off; `make` ends with `signoff run signoff/anvil.toml` |
 | the sky130A kit in `$PDK_ROOT` | the pad netlists and device models |
+| python3 with venv | `make plots`, which installs matplotlib from PyPI into `build/plots-venv` |
 
 Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that everything
 that failed stands on the pending list, and no release is cut while `signoff/pending` holds a row.
