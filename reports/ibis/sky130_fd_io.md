@@ -1,6 +1,6 @@
 # sky130_fd_io.ibs
 
-Written by `anvil assemble sky130_fd_io.ibs` at commit 4c127a7f5c35.
+Written by `anvil assemble sky130_fd_io.ibs` at commit b1d0df36fda2.
 Models left out of the release file: gpiov2_output.
 
 ## xres4v2_input

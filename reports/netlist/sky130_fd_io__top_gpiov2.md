@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2
 
-Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit 4c127a7f5c35 from the kit netlist
+Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit b1d0df36fda2 from the kit netlist
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` and the bin limits of
 `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`.
 The closure holds 95 subcircuits and 1258 devices.
@@ -64,10 +64,10 @@ first PMOS whose gate it reaches.
 
 ## Drive modes
 
-Written by `anvil modes sky130_fd_io__top_gpiov2` at commit 4c127a7f5c35. One transient at the typ
+Written by `anvil modes sky130_fd_io__top_gpiov2` at commit b1d0df36fda2. One transient at the typ
 corner holds each code of DM[2:0] for 100 ns with OUT low and then for as long with OUT high, the
 pad loaded by 1 kohm to Vcc/2. The run is of deck kind `modes_drive`, in
-`build/modes/sky130_fd_io__top_gpiov2/drive-adafe07b1a8fc64e`.
+`build/modes/sky130_fd_io__top_gpiov2/drive-335b9a31a7a4d626`.
 
 With I the load current at the end of each state, the pulldown has the equivalent resistance Vpad/I
 and the pullup (Vcc - Vpad)/I. A driver below 400 ohm is strong, one above 1 Mohm is off, as is one
@@ -90,7 +90,7 @@ The slew control is SLOW, fast at 0, its probe setting, and slow at 1. Each cont
 and DM[2:0] was flipped in turn from its probe setting, with DM[2:0] at 110, the code whose pullup
 and pulldown are strong. Each setting was run once from OUT low and once from OUT high, the control
 flipping after 1 ns and the input 20 ns later, and the pad loaded by 50 ohm to Vcc/2. The run is of
-deck kind `modes_slew`, in `build/modes/sky130_fd_io__top_gpiov2/slew-3656e9491e138b3e`.
+deck kind `modes_slew`, in `build/modes/sky130_fd_io__top_gpiov2/slew-089b6718f9980676`.
 
 The levels are the pad voltages just before the input edge, and each edge is timed from 20 to 80
 percent between the levels of its own setting. SLOW is the one control whose flip keeps both levels

@@ -1,0 +1,25 @@
+# Playback of sky130_fd_io__top_xres4v2 at the min corner
+
+Made by `signoff run signoff/anvil.toml` at commit b1d0df36fda2.
+The same source or input edge drove the transistor pad and the behavioral model on each load,
+and the voltages were compared every 10 ps from the start of each edge.
+A crossing ratio is the Vmeas crossing error over the larger of 5 percent of the transistor's time and 2 ps.
+
+## xres4v2_input (in the release file)
+
+| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) |
+|---|---|---|---|---|---|---|---|---|
+| r33 | rising | pad | 7.4 | 7.4 | 2.0 | 0.010 | 8.97 | 2.020 |
+| r33 | falling | pad | 7.5 | 7.4 | 2.0 | 0.030 | 4.95 | 12.020 |
+| line | rising | pad | 1011.2 | 1011.3 | 50.6 | 0.001 | 12.68 | 3.030 |
+| line | falling | pad | 1011.4 | 1011.3 | 50.6 | 0.002 | 6.71 | 13.030 |
+| overdrive | rising | pad | 7.4 | 7.4 | 2.0 | 0.021 | 28.16 | 1.970 |
+| overdrive | falling | pad | 7.7 | 7.4 | 2.0 | 0.138 | 33.38 | 11.980 |
+
+Worst over loads and edges: crossing ratio 0.138, voltage error 33.38 mV.
+
+Error histogram, samples of |transistor - model| over all loads and edges:
+
+| 0 to 1 mV | 1 to 2 mV | 2 to 5 mV | 5 to 10 mV | 10 to 20 mV | 20 to 40 mV | 40 to 60 mV | 60 mV or more |
+|---|---|---|---|---|---|---|---|
+| 4959 | 425 | 488 | 247 | 133 | 54 | 0 | 0 |
