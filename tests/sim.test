@@ -69,6 +69,20 @@ test sim-key-missing-include {a deck that includes a missing file has no key} -b
     ::anvil::sim::run_key "* key test\n.include [file join [scratch_dir sim-none] none.spice]\n.end\n"
 } -returnCodes error -match glob -result {*is missing*}
 
+# sha256sum marks a name that holds a backslash with a backslash before the digest
+test sim-digests-in-order {file digests come back in the order of the paths, for a name with a backslash too} -body {
+    set folder [scratch_dir sim-digests]
+    ::anvil::write_text [file join $folder one.spice] "one\n"
+    ::anvil::write_text [file join $folder two\\.spice] "two\n"
+    ::anvil::sim::file_digests [list [file join $folder two\\.spice] [file join $folder one.spice]]
+} -result {27dd8ed44a83ff94d557f9fd0412ed5a8cbca69ea04922d88c01184a07300a5a 2c8b08da5ce60398e1f19af0e5dccc744df274b826abe585eaba68c525434806}
+
+test sim-digests-missing {a missing file among others has no digest} -body {
+    set folder [scratch_dir sim-digests-missing]
+    ::anvil::write_text [file join $folder one.spice] "one\n"
+    ::anvil::sim::file_digests [list [file join $folder one.spice] [file join $folder none.spice]]
+} -returnCodes error -match glob -result {*none.spice is missing}
+
 # templates
 test sim-no-klu {no deck template and no run set-up selects the KLU solver} -body {
     set hits {}

@@ -60,11 +60,28 @@ proc ::anvil::sim::render {template fields} {
     return $text
 }
 
-proc ::anvil::sim::file_digest {path} {
-    if {![file readable $path]} {
-        ::anvil::fail "included file $path is missing"
+# Digests of files in the order given. One sha256sum call takes them all, because a deck
+# includes about 120 kit files and a call per file cost 0.2 s of every run key.
+proc ::anvil::sim::file_digests {paths} {
+    foreach path $paths {
+        if {![file readable $path]} {
+            ::anvil::fail "included file $path is missing"
+        }
     }
-    return [lindex [exec sha256sum $path] 0]
+    if {[llength $paths] == 0} {
+        return {}
+    }
+    set digests {}
+    foreach line [split [string trim [exec sha256sum -- {*}$paths]] \n] {
+        if {![regexp {^\\?([0-9a-f]{64}) } $line -> digest]} {
+            ::anvil::fail "sha256sum gave an unexpected line: $line"
+        }
+        lappend digests $digest
+    }
+    if {[llength $digests] != [llength $paths]} {
+        ::anvil::fail "sha256sum gave [llength $digests] digests for [llength $paths] files"
+    }
+    return $digests
 }
 
 # Files a deck includes, followed through nested includes
@@ -94,10 +111,7 @@ proc ::anvil::sim::included_files {text {directory .}} {
 
 # Key of a run: digest of the deck and of every included file's content
 proc ::anvil::sim::run_key {deck} {
-    set parts [list $deck]
-    foreach path [included_files $deck] {
-        lappend parts [file_digest $path]
-    }
+    set parts [list $deck {*}[file_digests [included_files $deck]]]
     set channel [file tempfile temporary]
     puts -nonewline $channel [join $parts \n]
     close $channel
