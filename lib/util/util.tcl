@@ -19,10 +19,11 @@ namespace eval ::anvil {
         return $text
     }
 
-    # Writes through a temporary name so that a crash never leaves half a file
+    # Writes through a temporary name so that a crash never leaves half a file. The name holds
+    # the process id, because test suites that run side by side write the same netlist.
     proc write_text {path text} {
         file mkdir [file dirname $path]
-        set temporary $path.part
+        set temporary $path.[pid].part
         set channel [open $temporary w]
         fconfigure $channel -translation lf
         puts -nonewline $channel $text
