@@ -3,7 +3,7 @@
 TCLSH := tclsh
 ANVIL := $(TCLSH) bin/anvil
 CELLS := sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
-MODELS := xres4v2_input gpiov2_output
+MODELS := xres4v2_input gpiov2_output gpiov2_3state gpiov2_io
 FILES := sky130_fd_io.ibs
 
 PLOTS_VENV := build/plots-venv
@@ -37,7 +37,7 @@ check: assemble
 
 # tests that read what make has just built
 built-tests: check
-	$(TCLSH) tests/all.tcl built/fixtures.test
+	$(TCLSH) tests/all.tcl built/fixtures.test built/disabled.test
 
 # signoff exits 0 on OPEN, so its last line is checked here
 signoff: built-tests

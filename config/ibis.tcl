@@ -6,7 +6,10 @@ set files {
         date "December 19, 2026"
         components {
             sky130_fd_io__top_xres4v2 {xres4v2_input}
-            sky130_fd_io__top_gpiov2 {gpiov2_output}
+            sky130_fd_io__top_gpiov2 {gpiov2_io gpiov2_3state gpiov2_output}
+        }
+        selectors {
+            sky130_fd_io__top_gpiov2 gpiov2
         }
     }
 }

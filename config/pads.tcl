@@ -48,4 +48,33 @@ set models {
             ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
         }
     }
+    gpiov2_3state {
+        cell sky130_fd_io__top_gpiov2
+        model_type 3-state
+        vcc VDDIO
+        input OUT
+        drive {pullup strong pulldown strong}
+        slew fast
+        disabled {OE_N 1}
+        controls {
+            OE_N 0 ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
+            ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 1 IB_MODE_SEL 0 VTRIP_SEL 0
+            ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
+        }
+    }
+    gpiov2_io {
+        cell sky130_fd_io__top_gpiov2
+        model_type I/O
+        vcc VDDIO
+        input OUT
+        receiver IN
+        drive {pullup strong pulldown strong}
+        slew fast
+        disabled {OE_N 1}
+        controls {
+            OE_N 0 ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
+            ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 0 IB_MODE_SEL 0 VTRIP_SEL 0
+            ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
+        }
+    }
 }

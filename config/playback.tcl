@@ -18,6 +18,9 @@ set line {z0 50 delay 1e-9}
 set step 5e-12
 set sample 10e-12
 
+# longest time step of a disabled driver's receiver runs
+set disabled_step 25e-12
+
 # |transistor - model| bins of the error histograms, in mV
 set histogram_bins {1 2 5 10 20 40 60}
 

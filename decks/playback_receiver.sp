@@ -4,7 +4,7 @@
 V_source source 0 pwl(@SOURCE@)
 @LOAD@
 .save v(pad) v(source)
-.tran @STEP@ @T_END@ 0 @STEP@
+.tran @STEP@ @T_END@ 0 @MAX_STEP@
 .control
 run
 wrdata data.txt v(pad) v(source)

@@ -103,8 +103,8 @@ proc ::anvil::plots::read_runs {path} {
             ::anvil::fail "$where has side [list $side], not transistor or behavioral"
         }
 
-        # a receiver run holds both edges of the source
-        set edge both
+        # a receiver run holds both edges of the source, and a disabled driver's is named so
+        set edge [expr {[dict exists $line part] && [dict get $line part] eq "disabled" ? "disabled" : "both"}]
         set far 0
         if {[dict exists $line edge]} {
             set edge [dict get $line edge]

@@ -375,7 +375,7 @@ test driver-unsettled-after-extension {a table that has not settled after its on
     set base [scratch_dir driver-unsettled]
     set status [catch {fake_extract $base} message]
     reset_tail
-    list $status [regexp {V-t tables not settled after their one extension:\nbuild/scratch/driver-unsettled/typ/table_rising_gnd-[0-9a-f]+ moves} $message]
+    list $status [regexp {V-t tables not settled after their one extension:\nbuild/scratch/driver-unsettled/table_rising_gnd-[0-9a-f]+ moves} $message]
 } -result {1 1}
 
 # typ-only rebuild
@@ -413,7 +413,7 @@ test driver-typ-only-extension {a typ-only rebuild whose tables outlast the shar
     set ::fake::tail_kinds table
     rename ::fake::vt ::fake::vt_plain
     proc ::fake::vt {job} {
-        if {[string match */typ/* [dict get $job folder]]} {
+        if {[dict get $job meta corner] eq "typ"} {
             ::fake::vt_plain $job
         } else {
             set saved $::fake::tail_volts
@@ -493,6 +493,25 @@ test driver-table-value {a clamp table is read between rows per column, in its l
     # 0.3 + 3 * 0.145 = 0.735 A
     lmap {column x} {1 -0.25 3 1.5 2 -3.0 2 5.0} {format %.4f [::anvil::extract::table_value $rows $column $x]}
 } -result {-0.1250 0.2975 -1.2200 0.7350}
+
+# components and selectors
+test driver-cell-entries {one model sits on the pad, several on the cell's selector, none leaves no component} -body {
+    set rows {{first {Output, drive strong}} {second {I/O, drive strong, input buffer on}}}
+    lassign [::anvil::extract::cell_entries $::cell [lrange $rows 0 0] pads maker] one oneSelectors
+    lassign [::anvil::extract::cell_entries $::cell $rows pads maker] two twoSelectors
+    list [lsearch -inline -index 0 [dict get [lindex $one 0] pins] PAD] $oneSelectors \
+        [lsearch -inline -index 0 [dict get [lindex $two 0] pins] PAD] $twoSelectors \
+        [::anvil::extract::cell_entries $::cell {} pads maker]
+} -result {{PAD PAD first} {} {PAD PAD pads} {{name pads rows {{first {Output, drive strong}} {second {I/O, drive strong, input buffer on}}}}} {{} {}}}
+
+test driver-cell-entries-no-selector {a cell with two models and no selector named is refused} -body {
+    ::anvil::extract::cell_entries $::cell {{first a} {second b}} "" maker
+} -returnCodes error -result {cell anvil_test_driver has 2 models and config/ibis.tcl names no selector for it}
+
+test driver-selector-words {a selector row names the Model_type, the drive and slew classes and the input buffer} -body {
+    list [::anvil::extract::selector_words [dict create model_type 3-state drive {pullup strong pulldown weak} slew fast]] \
+        [::anvil::extract::selector_words [dict create model_type I/O drive {pullup strong pulldown strong} slew slow receiver IN]]
+} -result {{3-state, drive strong up and weak down, slew fast} {I/O, drive strong up and strong down, slew slow, input buffer on}}
 
 file delete [file join $::anvil::root build netlist $::cell.spice] [file join $::anvil::root build netlist $::cell.pins]
 

@@ -17,13 +17,15 @@ proc relative_folder {folder} {
     return [string range $folder [string length $::anvil::root/] end]
 }
 
-# threshold ramp: 0 to 3 V over 1 s and back, output high from up_at on the way up to down_at on the way down
-proc threshold_run {name up_at down_at} {
+# threshold ramp: 0 to 3 V over 1 s and back, or from 3 V down first, the output high from
+# up_at on the way up and down to down_at on the way down
+proc threshold_run {name up_at down_at {first up}} {
     set rows {}
     for {set k 0} {$k <= 200} {incr k} {
         set t [expr {$k * 0.01}]
-        set rising [expr {$t <= 1.0}]
-        set v [expr {$rising ? 3.0 * $t : 3.0 * (2.0 - $t)}]
+        set rising [expr {($t <= 1.0) == ($first eq "up")}]
+        set share [expr {$t <= 1.0 ? $t : 2.0 - $t}]
+        set v [expr {$first eq "up" ? 3.0 * $share : 3.0 * (1.0 - $share)}]
         set high [expr {$rising ? $v >= $up_at : $v > $down_at}]
         lappend rows [list $t $v [expr {$high ? 3.0 : 0.0}]]
     }
@@ -35,6 +37,13 @@ proc threshold_run {name up_at down_at} {
 test extract-trips-known {trip points are the pad voltages at the output's mid-swing crossings} -body {
     lmap value [::anvil::extract::trip_points [threshold_run known 2.0 1.0]] {format %.4f $value}
 } -result {1.9950 1.0050}
+
+test extract-trips-down-first {a run that ramps down first gives the same trip points and thresholds} -body {
+    set up [::anvil::extract::trip_points [threshold_run up-first 2.0 1.0]]
+    set down [::anvil::extract::trip_points [threshold_run down-first 2.0 1.0 down]]
+    list [lmap value $down {format %.4f $value}] [lmap a $up b $down {expr {abs($a - $b) < 1e-6}}] \
+        [::anvil::extract::input_thresholds [dict create typ $up min $down]]
+} -result {{1.9950 1.0050} {1 1} {1.004 1.995}}
 
 test extract-trips-none {a receiver that never switches is an error} -body {
     ::anvil::extract::trip_points [threshold_run none 9.0 9.0]

@@ -32,6 +32,21 @@ test playback-receiver-unknown-table {a receiver with a pullup table is refused}
     ::anvil::playback::receiver_lines [dict replace $model iv [list [dict create keyword Pullup rows {}]]] typ
 } -returnCodes error -match glob -result {*a receiver has no Pullup table*}
 
+test playback-disabled-lines {a disabled driver keeps its clamps and C_comp, not its pullup and pulldown} -body {
+    set driver [dict replace $model iv [concat [dict get $model iv] [list \
+        [dict create keyword Pulldown rows {{-3.0 -0.1 -0.1 -0.1} {3.6 0.2 0.2 0.2}}] \
+        [dict create keyword Pullup rows {{-3.0 0.1 0.1 0.1} {3.6 -0.2 -0.2 -0.2}}]]]]
+    lassign [::anvil::playback::receiver_lines $driver typ 1] vcc text
+    list [regexp {B_gnd_clamp} $text] [regexp {B_power_clamp} $text] [regexp {B_pull} $text] [regexp {C_comp} $text]
+} -result {1 1 0 1}
+
+test playback-selector-models {a pin that names a [Model Selector] reaches every model the selector lists} -body {
+    set ibis [dict create \
+        components [list [dict create name cell pins {{PAD PAD pad} {VDD VDD POWER} {VSS VSS GND}}]] \
+        selectors [list [dict create name pad rows {{first {first model}} {second {second model}}}]]]
+    list [::anvil::playback::cell_models $ibis cell] [::anvil::playback::cell_models $ibis other]
+} -result {{first second} {}}
+
 # second simulation: the behavioral netlist in a dc sweep gives the table's current, positive into the pad
 test playback-behavioral-sense {the behavioral pad current matches the tables off the grid, in sense and size} -body {
     lassign [::anvil::playback::receiver_lines $model typ] vcc lines
@@ -120,6 +135,32 @@ test playback-cell-figures-left-out {a model left out of the release file does n
         second {crossing_ratio 0.5 voltage_error_mv 10.0}] {second}
 } -result {{first_crossing_ratio = 3} {first_voltage_error_mv = 90} {second_crossing_ratio = 0.5} {second_voltage_error_mv = 10} {crossing_ratio = 0.5} {voltage_error_mv = 10}}
 
+test playback-model-parts-worst {a model's figures are the worst over its parts, in both orders, and each part is printed} -body {
+    set driver {rows {} crossing_ratio 0.3 voltage_error_mv 200.0}
+    set disabled {rows {} crossing_ratio 0.7 voltage_error_mv 30.0}
+    proc ::anvil::playback::driver_figures {name done} [list return $driver]
+    proc ::anvil::playback::receiver_figures {name part done} [list return $disabled]
+    set first [::anvil::playback::model_figures m {driver disabled} {}]
+    set second [::anvil::playback::model_figures m {disabled driver} {}]
+    list [dict get $first crossing_ratio] [dict get $first voltage_error_mv] \
+        [dict get $second crossing_ratio] [dict get $second voltage_error_mv] \
+        [::anvil::playback::figure_lines [dict create m $first] {}]
+} -cleanup {
+    source [file join $::anvil::root lib playback bench.tcl]
+    source [file join $::anvil::root lib playback driver_bench.tcl]
+} -result {0.7 200.0 0.7 200.0 {{m_crossing_ratio = 0.7} {m_voltage_error_mv = 200} {m_driver_crossing_ratio = 0.3} {m_driver_voltage_error_mv = 200} {m_disabled_crossing_ratio = 0.7} {m_disabled_voltage_error_mv = 30}}}
+
+test playback-model-parts {a 3-state or I/O model is played as a driver and disabled, and on the fixtures as a driver only} -body {
+    lmap type {Input Output 3-state I/O} {
+        list [::anvil::playback::model_parts [dict create name m model_type $type] driver_loads] \
+            [::anvil::playback::model_parts [dict create name m model_type $type] fixture_loads]
+    }
+} -result {{receiver receiver} {driver driver} {{driver disabled} driver} {{driver disabled} driver}}
+
+test playback-model-parts-unknown {a model type with no playback is refused} -body {
+    ::anvil::playback::model_parts [dict create name m model_type Terminator] driver_loads
+} -returnCodes error -result {model m: playback of Terminator models is not built yet}
+
 test playback-cell-without-release {a cell with nothing in the release file prints no cell figure} -body {
     ::anvil::playback::figure_lines [dict create first {crossing_ratio 0.1 voltage_error_mv 5.0}] {}
 } -result {{first_crossing_ratio = 0.1} {first_voltage_error_mv = 5}}
@@ -145,7 +186,7 @@ test playback-overdrive-sees-clamps {clamps scaled by 0.1 pass the 33 ohm load a
     ::anvil::ibis::write $scaled [dict replace $ibis models $models header [dict replace [dict get $ibis header] file_name scaled.ibs]]
     set outcome [::anvil::playback::play_cell $scaled $scaled sky130_fd_io__top_xres4v2 xres4v2_input typ]
     set errors [dict create]
-    foreach row [dict get $outcome results typ xres4v2_input rows] {
+    foreach row [dict get $outcome results typ xres4v2_input parts receiver rows] {
         dict set errors [dict get $row load] [dict get $row edge] [dict get $row voltage error_mv]
     }
     list [expr {[dict get $errors r33 rising] < 60 && [dict get $errors r33 falling] < 60}] \
@@ -223,7 +264,7 @@ proc driver_done {lag farLag} {
                     dict set values v(far) $far
                     lappend columns v(far)
                 }
-                lappend done [dict create meta [dict create model test_driver load $load edge $edge side $side \
+                lappend done [dict create meta [dict create model test_driver part driver load $load edge $edge side $side \
                     vcc 3.3 start 2e-9 ramp 1e-10 end 2.2e-8 far [expr {$load eq "line"}] crossing [expr {$load ne "fixture_gnd"}]] \
                     data [dict create columns $columns values $values]]
             }

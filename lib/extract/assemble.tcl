@@ -105,14 +105,15 @@ proc ::anvil::extract::input_model {model} {
         trips $trips]
 }
 
-# Component of a cell: the pad on its model, supplies as POWER and GND
-proc ::anvil::extract::component {cell models manufacturer} {
+# Component of a cell: the pad on its model, or on the cell's [Model Selector] when it has
+# several, and supplies as POWER and GND
+proc ::anvil::extract::component {cell padModel manufacturer} {
     set pins [pins_of $cell]
     set rows {}
     dict for {port role} $pins {
         switch -- [dict get $role role] {
             pad {
-                lappend rows [list $port $port [lindex $models 0]]
+                lappend rows [list $port $port $padModel]
             }
             supply {
                 lappend rows [list $port $port [expr {[dict get $role kind] eq "power" ? "POWER" : "GND"}]]
@@ -121,6 +122,35 @@ proc ::anvil::extract::component {cell models manufacturer} {
     }
     return [dict create name $cell manufacturer $manufacturer \
         package {r_pkg {0 NA NA} l_pkg {0 NA NA} c_pkg {0 NA NA}} pins $rows]
+}
+
+# Words of a model's [Model Selector] row: its Model_type and pad configuration
+proc ::anvil::extract::selector_words {config} {
+    set words [dict get $config model_type]
+    if {[dict exists $config drive]} {
+        append words ", drive [dict get $config drive pullup] up and [dict get $config drive pulldown] down, slew [dict get $config slew]"
+    }
+    if {[dict exists $config receiver]} {
+        append words ", input buffer on"
+    }
+    return $words
+}
+
+# Component and selectors of a cell in one file from its models' selector rows {name words}:
+# the pad on its one model, on the cell's [Model Selector] when it has several, and no
+# component when none is written
+proc ::anvil::extract::cell_entries {cell rows selectorName manufacturer} {
+    if {[llength $rows] == 0} {
+        return {{} {}}
+    }
+    if {[llength $rows] == 1} {
+        return [list [list [component $cell [lindex $rows 0 0] $manufacturer]] {}]
+    }
+    if {$selectorName eq ""} {
+        ::anvil::fail "cell $cell has [llength $rows] models and config/ibis.tcl names no selector for it"
+    }
+    return [list [list [component $cell $selectorName $manufacturer]] \
+        [list [dict create name $selectorName rows $rows]]]
 }
 
 # Writes build/ibis/work/FILE and build/ibis/FILE; returns the models left out
@@ -136,37 +166,44 @@ proc ::anvil::extract::assemble {file} {
     file delete [file join $::anvil::root build ibis work $file] [file join $::anvil::root build ibis $file]
 
     set models {}
-    set components {}
     set releaseModels {}
-    set releaseComponents {}
     set omitted {}
+    set work [dict create components {} selectors {}]
+    set release [dict create components {} selectors {}]
+    set manufacturer [dict get $config manufacturer]
     dict for {cell names} [dict get $entry components] {
+        set selectorName [expr {[dict exists $entry selectors $cell] ? [dict get $entry selectors $cell] : ""}]
+        set built {}
         set written {}
         foreach name $names {
-            set type [dict get [model_config $name] model_type]
+            set modelConfig [model_config $name]
+            set type [dict get $modelConfig model_type]
             switch -- $type {
                 Input {set model [input_model $name]}
-                Output {set model [driver_model $name]}
+                Output - 3-state - I/O {set model [driver_model $name]}
                 default {::anvil::fail "model $name: assembling $type models is not built yet"}
             }
             lappend models $model
+            set row [list $name [selector_words $modelConfig]]
+            lappend built $row
             if {[dict exists $misses $name]} {
                 lappend omitted $name
             } else {
                 lappend releaseModels $model
-                lappend written $name
+                lappend written $row
             }
         }
-        lappend components [component $cell $names [dict get $config manufacturer]]
-        if {[llength $written] > 0} {
-            lappend releaseComponents [component $cell $written [dict get $config manufacturer]]
+        foreach {target list} [list work $built release $written] {
+            lassign [cell_entries $cell $list $selectorName $manufacturer] components selectors
+            dict lappend $target components {*}$components
+            dict lappend $target selectors {*}$selectors
         }
     }
 
     set header [dict create ibis_ver 4.2 file_name $file file_rev [dict get $entry file_rev] \
         date [dict get $entry date] source [dict get $config source] notes [dict get $config notes]]
-    set work [dict create header $header components $components models [strip_extras $models]]
-    set release [dict create header $header components $releaseComponents models [strip_extras $releaseModels]]
+    set work [dict merge [dict create header $header] $work [dict create models [strip_extras $models]]]
+    set release [dict merge [dict create header $header] $release [dict create models [strip_extras $releaseModels]]]
     ::anvil::ibis::write [file join $::anvil::root build ibis work $file] $work
     ::anvil::ibis::write [file join $::anvil::root build ibis $file] $release
     write_report $file $models $omitted [::anvil::config::corners]
@@ -206,6 +243,15 @@ proc ::anvil::extract::write_report {file models omitted corners} {
             append text "\n\[Ramp\] is the 20 to 80 percent swing into 50 ohm to the opposite rail. Pulldown plus both\n"
             append text "clamps reproduce the enabled-low sweep, and pullup plus both clamps the enabled-high sweep,\n"
             append text "within 1 percent or 1 uA at every row inside each corner's -Vcc to 2Vcc.\n"
+            if {[dict exists $model trips]} {
+                append text "\nThe receiver's trip points come from a ramp of the pad up to Vcc and back with the driver disabled.\n\n"
+                append text "| corner | rising trip (V) | falling trip (V) |\n|---|---|---|\n"
+                dict for {name corner} $corners {
+                    lassign [dict get $model trips $name] rising falling
+                    append text "| $name | [format %.3f $rising] | [format %.3f $falling] |\n"
+                }
+                append text "\nVinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold every trip point above.\n"
+            }
         }
         append text "\n| table | rows | first | last |\n|---|---|---|---|\n"
         foreach table [dict get $model iv] {

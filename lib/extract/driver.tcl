@@ -92,7 +92,7 @@ proc ::anvil::extract::vt_job {config corner netlist pins base kind edge fixture
     set input [dict get $config input]
     set enabled [state_config $config low]
     set deck [::anvil::sim::render vt_fixture.sp [dict create \
-        TITLE "[dict get $config name] [dict get $corner column] $kind $edge into 50 ohm to $fixture" \
+        TITLE [deck_title $config $corner "$kind $edge into 50 ohm to $fixture"] \
         HEADER [::anvil::sim::corner_header $corner] NETLIST $netlist \
         DUT [dut_lines $enabled $corner $pins pad [dict create $input [input_source $config $corner $pins $edge]]] \
         R_FIXTURE [dict get $fixtures $fixture r] V_FIXTURE [fixture_voltage $config $corner $fixture] \
@@ -100,7 +100,7 @@ proc ::anvil::extract::vt_job {config corner netlist pins base kind edge fixture
         STEP [time_text $fine] T_END [time_text $stop] MAX_STEP [time_text $tail_step]]]
     set job [::anvil::sim::prepare $base ${kind}_${edge}_$fixture $deck]
     dict set job stop $stop
-    dict set job meta [dict create kind $kind edge $edge fixture $fixture \
+    dict set job meta [dict create kind $kind corner [dict get $corner column] edge $edge fixture $fixture \
         r_fixture [dict get $fixtures $fixture r] v_fixture [fixture_voltage $config $corner $fixture] \
         start $input_start window $window stop $stop]
     return $job
@@ -192,12 +192,33 @@ proc ::anvil::extract::probe_figures {meta} {
     return [dict create edge $edge window [list [expr {$edge / $edge_divisions}] [expr {$high + $window_edges * $edge}]] settling $settling]
 }
 
+# I-V, C_comp, probes and, for an I/O model, the receiver's thresholds at each corner
+proc ::anvil::extract::first_jobs {config corners netlist pins base} {
+    variable probe_stop
+    variable iv_step_volts_driver
+    variable threshold_steps_driver
+    set jobs {}
+    dict for {name corner} $corners {
+        foreach state {high low disabled} {
+            lappend jobs [iv_job [state_config $config $state] $corner $netlist $pins $base $iv_step_volts_driver iv_$state]
+        }
+        lappend jobs [ccomp_job [state_config $config disabled] $corner $netlist $pins $base]
+        if {[dict get $config model_type] eq "I/O"} {
+            lappend jobs [threshold_job [state_config $config disabled] $corner $netlist $pins $base $threshold_steps_driver]
+        }
+        foreach table [table_names] {
+            lassign [split $table _] edge fixture
+            lappend jobs [vt_job $config $corner $netlist $pins $base probe $edge $fixture {} $probe_stop]
+        }
+    }
+    return [corner_jobs $jobs $corners]
+}
+
 # Runs every corner of a driver model, or only those named, and writes its index. Corners not
 # named are taken from the existing index with its stop time. Should a named corner's tables
 # not settle by then, the one extension probes and runs every corner's tables again.
 proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
     variable probe_stop
-    variable iv_step_volts_driver
     variable settle_band
     variable stop_quantum
     set cell [dict get $config cell]
@@ -226,27 +247,12 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
         set corners [dict filter $corners script {name corner} {expr {$name in $only}}]
     }
 
-    # I-V, C_comp and probes
-    set jobs {}
-    dict for {name corner} $corners {
-        set folder [file join $base $name]
-        foreach state {high low disabled} {
-            set job [iv_job [state_config $config $state] $corner $netlist $pins $folder $iv_step_volts_driver]
-            dict set job meta kind iv_$state
-            lappend jobs $job
-        }
-        lappend jobs [ccomp_job [state_config $config disabled] $corner $netlist $pins $folder]
-        foreach table [table_names] {
-            lassign [split $table _] edge fixture
-            lappend jobs [vt_job $config $corner $netlist $pins $folder probe $edge $fixture {} $probe_stop]
-        }
-    }
-    set done [::anvil::sim::run_all $jobs]
+    set done [::anvil::sim::run_all [first_jobs $config $corners $netlist $pins $base]]
     set index [dict create]
     set probes [dict create]
     foreach job $done {
-        set name [lindex [file split [dict get $job folder]] end-1]
         set meta [dict get $job meta]
+        set name [dict get $meta corner]
         dict set meta folder [relative [dict get $job folder]]
         set kind [dict get $meta kind]
         if {$kind eq "probe"} {
@@ -276,16 +282,16 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
         dict for {name corner} $corners {
             dict for {table figures} [dict get $probes $name] {
                 lassign [split $table _] edge fixture
-                lappend jobs [vt_job $config $corner $netlist $pins [file join $base $name] \
+                lappend jobs [vt_job $config $corner $netlist $pins $base \
                     table $edge $fixture [dict get $figures window] $stop]
             }
         }
-        set done [::anvil::sim::run_all $jobs]
+        set done [::anvil::sim::run_all [corner_jobs $jobs $corners]]
         set unsettled {}
         set settling 0.0
         foreach job $done {
-            set name [lindex [file split [dict get $job folder]] end-1]
             set meta [dict get $job meta]
+            set name [dict get $meta corner]
             dict set meta folder [relative [dict get $job folder]]
             set table [dict get $meta edge]_[dict get $meta fixture]
             lassign [vt_wave $meta] times volts
@@ -318,13 +324,13 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
                 dict set index $name $runs
                 foreach table [table_names] {
                     lassign [split $table _] edge fixture
-                    lappend jobs [vt_job $config [dict get $all $name] $netlist $pins [file join $base $name] \
+                    lappend jobs [vt_job $config [dict get $all $name] $netlist $pins $base \
                         probe $edge $fixture {} $probe_stop]
                 }
             }
-            foreach job [::anvil::sim::run_all $jobs] {
-                set name [lindex [file split [dict get $job folder]] end-1]
+            foreach job [::anvil::sim::run_all [corner_jobs $jobs $all]] {
                 set meta [dict get $job meta]
+                set name [dict get $meta corner]
                 dict set meta folder [relative [dict get $job folder]]
                 set table [dict get $meta edge]_[dict get $meta fixture]
                 set figures [probe_figures $meta]
@@ -340,6 +346,15 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
     set result [dict create vt_stop $stop corners [dict merge $kept $index]]
     ::anvil::write_text $indexPath $result\n
     return $result
+}
+
+# Jobs with the corner's name in their meta, where they carry its IBIS column
+proc ::anvil::extract::corner_jobs {jobs corners} {
+    set names [dict create]
+    dict for {name corner} $corners {
+        dict set names [dict get $corner column] $name
+    }
+    return [lmap job $jobs {dict set job meta corner [dict get $names [dict get $job meta corner]]}]
 }
 
 proc ::anvil::extract::relative {path} {

@@ -252,11 +252,29 @@ proc ::anvil::extract::driver_model_from {config index} {
     set tables [concat $drivers $clamps]
     identity_check $tables $curves $vccs $corners
 
-    return [dict create name $model model_type [dict get $config model_type] \
+    set result [dict create name $model model_type [dict get $config model_type]]
+
+    # thresholds of an I/O model from its receiver ramps
+    if {[dict get $config model_type] eq "I/O"} {
+        set trips [dict create]
+        dict for {name corner} $corners {
+            set runs [runs_at $index $model $name]
+            if {![dict exists $runs threshold]} {
+                ::anvil::fail "$model has no threshold run at $name"
+            }
+            dict set trips $name [trip_points [dict get $runs threshold]]
+        }
+        lassign [input_thresholds $trips] vinl vinh
+        dict set result vinl $vinl
+        dict set result vinh $vinh
+        dict set result trips $trips
+    }
+
+    return [dict merge $result [dict create \
         c_comp [by_column $capacitances $corners] \
         voltage_range [by_column $vccs $corners] \
         temperature_range [by_column $temperatures $corners] \
         iv $tables \
         ramp [ramp_of $waves $metas $corners] \
-        waveforms [vt_tables $waves $metas $vccs $corners]]
+        waveforms [vt_tables $waves $metas $vccs $corners]]]
 }

@@ -116,10 +116,14 @@ proc ::anvil::extract::trip_points {meta} {
     }
     set level [expr {0.5 * ($low + $high)}]
     set top [dict get $meta top]
+    set turn [::anvil::tables::interpolate $times $pad $top]
     set found [dict create]
     foreach crossing [::anvil::tables::crossings $times $output $level] {
         set time [lindex $crossing 0]
-        set half [expr {$time <= $top ? "rising" : "falling"}]
+
+        # the pad's direction at the crossing names the ramp, whichever way the run went first
+        set before [expr {[::anvil::tables::interpolate $times $pad 0.0] < $turn}]
+        set half [expr {($time <= $top) == $before ? "rising" : "falling"}]
         if {[dict exists $found $half]} {
             ::anvil::fail "[dict get $meta folder]: the receiver output switches more than once on the $half ramp"
         }

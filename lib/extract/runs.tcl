@@ -18,9 +18,11 @@ namespace eval ::anvil::extract {
     variable ccomp_ramp 1e-9
     variable ccomp_step 5e-12
 
-    # threshold ramp: 400 us per direction keeps the xres4v2 glitch filter's lag near 1 mV
+    # threshold ramp: 400 us per direction keeps the xres4v2 glitch filter's lag near 1 mV. The
+    # gpiov2 pad costs about 40 ms a step, so a driver's receiver takes 5 mV steps at 3.3 V
     variable threshold_ramp_seconds 400e-6
     variable threshold_steps 1650
+    variable threshold_steps_driver 660
 }
 
 # Extraction copy of a cell's netlist, apart from the reference netlist that signoff simulates
@@ -34,7 +36,23 @@ proc ::anvil::extract::netlist_copy {cell} {
     return $target
 }
 
-proc ::anvil::extract::iv_job {config corner netlist pins base {stepVolts ""}} {
+# Deck titles name the cell, the corner and the kind of run, never the model, so that two models
+# whose pin settings agree share every run (the settings themselves are in the deck's lines)
+proc ::anvil::extract::deck_title {config corner kind} {
+    return "[dict get $config cell] [dict get $corner column] $kind"
+}
+
+# Runs of every model sit in build/runs by kind and key, and each model keeps an index of its
+# own in build/index
+proc ::anvil::extract::runs_base {} {
+    return [file join $::anvil::root build runs]
+}
+
+proc ::anvil::extract::index_path {model} {
+    return [file join $::anvil::root build index $model.tcl]
+}
+
+proc ::anvil::extract::iv_job {config corner netlist pins base {stepVolts ""} {kind iv}} {
     variable sweep_low
     variable sweep_high
     variable iv_ramp_seconds
@@ -50,14 +68,14 @@ proc ::anvil::extract::iv_job {config corner netlist pins base {stepVolts ""}} {
     set step [expr {$stepVolts / $rate}]
     set vcc [net_name [dict get $config vcc]]
     set deck [::anvil::sim::render iv_ramp.sp [dict create \
-        TITLE "[dict get $config name] [dict get $corner column] I-V" \
+        TITLE [deck_title $config $corner "I-V, $kind"] \
         HEADER [::anvil::sim::corner_header $corner] NETLIST $netlist \
         DUT [dut_lines $config $corner $pins pad] \
         T_LOW [format %.6g $low] V_LOW $sweep_low T_HIGH [format %.6g $high] V_HIGH $sweep_high \
         T_END [format %.6g $end] STEP [format %.6g $step] SAVES "i(V_$vcc)"]]
-    set job [::anvil::sim::prepare $base iv $deck]
+    set job [::anvil::sim::prepare $base $kind $deck]
     dict set job stop [expr {double([format %.6g $end])}]
-    dict set job meta [dict create kind iv up_start [format %.6g $low] up_end [format %.6g $high] down_end [format %.6g $end]]
+    dict set job meta [dict create kind $kind corner [dict get $corner column] up_start [format %.6g $low] up_end [format %.6g $high] down_end [format %.6g $end]]
     return $job
 }
 
@@ -68,40 +86,43 @@ proc ::anvil::extract::ccomp_job {config corner netlist pins base} {
     set vcc [vcc $config $corner]
     set end [expr {$ccomp_start + 2 * $ccomp_ramp}]
     set deck [::anvil::sim::render ccomp_ramp.sp [dict create \
-        TITLE "[dict get $config name] [dict get $corner column] C_comp" \
+        TITLE [deck_title $config $corner C_comp] \
         HEADER [::anvil::sim::corner_header $corner] NETLIST $netlist \
         DUT [dut_lines $config $corner $pins pad] \
         T_START $ccomp_start T_TOP [expr {$ccomp_start + $ccomp_ramp}] V_TOP $vcc \
         T_END $end STEP $ccomp_step]]
     set job [::anvil::sim::prepare $base ccomp $deck]
     dict set job stop $end
-    dict set job meta [dict create kind ccomp start $ccomp_start ramp $ccomp_ramp vcc $vcc]
+    dict set job meta [dict create kind ccomp corner [dict get $corner column] start $ccomp_start ramp $ccomp_ramp vcc $vcc]
     return $job
 }
 
-proc ::anvil::extract::threshold_job {config corner netlist pins base} {
+proc ::anvil::extract::threshold_job {config corner netlist pins base {steps ""}} {
     variable threshold_ramp_seconds
     variable threshold_steps
+    if {$steps eq ""} {
+        set steps $threshold_steps
+    }
     set vcc [vcc $config $corner]
     set receiver out_[net_name [dict get $config receiver]]
     set end [expr {2 * $threshold_ramp_seconds}]
     set deck [::anvil::sim::render threshold_ramp.sp [dict create \
-        TITLE "[dict get $config name] [dict get $corner column] thresholds" \
+        TITLE [deck_title $config $corner thresholds] \
         HEADER [::anvil::sim::corner_header $corner] NETLIST $netlist \
         DUT [dut_lines $config $corner $pins pad] \
         T_HIGH $threshold_ramp_seconds V_HIGH $vcc T_END $end \
-        STEP [expr {$threshold_ramp_seconds / $threshold_steps}] SAVES "v($receiver)"]]
+        STEP [expr {$threshold_ramp_seconds / $steps}] SAVES "v($receiver)"]]
     set job [::anvil::sim::prepare $base threshold $deck]
     dict set job stop $end
-    dict set job meta [dict create kind threshold top $threshold_ramp_seconds vcc $vcc receiver v($receiver)]
+    dict set job meta [dict create kind threshold corner [dict get $corner column] top $threshold_ramp_seconds vcc $vcc receiver v($receiver)]
     return $job
 }
 
-# Runs every corner of a model, or only the corners named, and writes build/runs/MODEL/index.tcl
+# Runs every corner of a model, or only the corners named, and writes its index
 proc ::anvil::extract::extract {model {only {}}} {
     set config [model_config $model]
-    set base [file join $::anvil::root build runs $model]
-    set indexPath [file join $base index.tcl]
+    set base [runs_base]
+    set indexPath [index_path $model]
     switch -- [dict get $config model_type] {
         Input {
             if {[llength $only] > 0} {
@@ -109,7 +130,7 @@ proc ::anvil::extract::extract {model {only {}}} {
             }
             return [extract_input $config $base $indexPath]
         }
-        Output {
+        Output - 3-state - I/O {
             return [extract_driver $config $base $indexPath $only]
         }
         default {
@@ -125,15 +146,17 @@ proc ::anvil::extract::extract_input {config base indexPath} {
     set jobs {}
     dict for {name corner} [::anvil::config::corners] {
         foreach kind {iv ccomp threshold} {
-            lappend jobs [${kind}_job $config $corner $netlist $pins [file join $base $name]]
+            set job [${kind}_job $config $corner $netlist $pins $base]
+            dict set job meta corner $name
+            lappend jobs $job
         }
     }
     set done [::anvil::sim::run_all $jobs]
 
     set index {}
     foreach job $done {
-        set corner [lindex [file split [dict get $job folder]] end-1]
         set meta [dict get $job meta]
+        set corner [dict get $meta corner]
         dict set meta folder [relative [dict get $job folder]]
         dict set index $corner [dict get $meta kind] $meta
     }
@@ -143,7 +166,7 @@ proc ::anvil::extract::extract_input {config base indexPath} {
 }
 
 proc ::anvil::extract::read_index {model} {
-    return [read_index_file [file join $::anvil::root build runs $model index.tcl]]
+    return [read_index_file [index_path $model]]
 }
 
 # A true dc sweep over the ramp's range, the second simulation that the ramp is compared with
@@ -151,12 +174,12 @@ proc ::anvil::extract::dc_job {config corner netlist pins base step} {
     variable sweep_low
     variable sweep_high
     set deck [::anvil::sim::render iv_dc.sp [dict create \
-        TITLE "[dict get $config name] [dict get $corner column] dc sweep" \
+        TITLE [deck_title $config $corner "dc sweep"] \
         HEADER [::anvil::sim::corner_header $corner] NETLIST $netlist \
         DUT [dut_lines $config $corner $pins pad] \
         V_LOW $sweep_low V_HIGH $sweep_high V_STEP $step]]
     set job [::anvil::sim::prepare $base dc $deck]
     dict set job stop $sweep_high
-    dict set job meta [dict create kind dc]
+    dict set job meta [dict create kind dc corner [dict get $corner column]]
     return $job
 }

@@ -33,8 +33,14 @@ proc ::anvil::playback::find_model {ibis name} {
     ::anvil::fail "the IBIS file has no model $name"
 }
 
-# Model names that the component of a cell uses
+# Model names that the component of a cell uses, through its [Model Selector] where a pin names one
 proc ::anvil::playback::cell_models {ibis cell} {
+    set selectors [dict create]
+    if {[dict exists $ibis selectors]} {
+        foreach selector [dict get $ibis selectors] {
+            dict set selectors [dict get $selector name] [lmap row [dict get $selector rows] {lindex $row 0}]
+        }
+    }
     foreach component [dict get $ibis components] {
         if {[dict get $component name] ne $cell} {
             continue
@@ -42,8 +48,14 @@ proc ::anvil::playback::cell_models {ibis cell} {
         set names {}
         foreach pin [dict get $component pins] {
             set model [lindex $pin 2]
-            if {$model ni {POWER GND NC} && $model ni $names} {
-                lappend names $model
+            if {$model in {POWER GND NC}} {
+                continue
+            }
+            set choices [expr {[dict exists $selectors $model] ? [dict get $selectors $model] : [list $model]}]
+            foreach choice $choices {
+                if {$choice ni $names} {
+                    lappend names $choice
+                }
             }
         }
         return $names
@@ -75,12 +87,16 @@ proc ::anvil::playback::continuation_lines {items separator suffix} {
     return $lines
 }
 
-# Behavioral lines of a receiving model on the pad net, with its own Vcc source
-proc ::anvil::playback::receiver_lines {model column} {
+# Behavioral lines of a receiving model on the pad net, with its own Vcc source. A disabled
+# driver keeps only its clamps and C_comp, its pullup and pulldown being off.
+proc ::anvil::playback::receiver_lines {model column {disabled 0}} {
     set vcc [pick [dict get $model voltage_range] $column]
     set lines [list "V_vcc vcc 0 $vcc"]
     set tables [dict create]
     foreach table [dict get $model iv] {
+        if {$disabled && [dict get $table keyword] in {Pulldown Pullup}} {
+            continue
+        }
         dict set tables [dict get $table keyword] [dict get $table rows]
     }
     foreach keyword [dict keys $tables] {

@@ -58,48 +58,59 @@ proc ::anvil::playback::load_lines {load line} {
     return "R_series source pad [dict get $load series]"
 }
 
-# Jobs of one receiving model at one corner: a transistor and a behavioral run per load
-proc ::anvil::playback::receiver_jobs {model config corner column transistorHeader netlist base} {
+# Jobs of one receiving model at one corner: a transistor and a behavioral run per load. A
+# driver model is played so with its driver disabled (part disabled), an Input model as it is
+# (part receiver). The transistor runs name no model, so that models whose pin settings agree
+# share them.
+proc ::anvil::playback::receiver_jobs {model config corner column transistorHeader netlist base {part receiver}} {
     set settings [settings]
     set edges [dict get $settings source_edges]
-    lassign [receiver_lines $model $column] vcc behavioral
+    set disabled [expr {$part eq "disabled"}]
+    lassign [receiver_lines $model $column $disabled] vcc behavioral
     set expected [::anvil::extract::vcc $config $corner]
     if {abs($vcc - $expected) > 1e-9} {
         ::anvil::fail "[dict get $model name]: [list Voltage Range] $column is $vcc V, the corner's Vcc $expected V"
     }
     set pins [::anvil::extract::pins_of [dict get $config cell]]
-    set transistor ".include $netlist\n[::anvil::extract::dut_lines $config $corner $pins pad]"
+    set state [expr {$disabled ? [::anvil::extract::state_config $config disabled] : $config}]
+    set transistor ".include $netlist\n[::anvil::extract::dut_lines $state $corner $pins pad]"
+    set maxStep [dict get $settings [expr {$disabled ? "disabled_step" : "step"}]]
     set jobs {}
     dict for {name load} [dict get $settings receiver_loads] {
-        foreach {side header device} [list transistor $transistorHeader $transistor behavioral "" $behavioral] {
+        foreach {side header device folder title} [list \
+                transistor $transistorHeader $transistor [file join $base transistor] [dict get $config cell] \
+                behavioral "" $behavioral [file join $base [dict get $model name]] [dict get $model name]] {
             set deck [::anvil::sim::render playback_receiver.sp [dict create \
-                TITLE "[dict get $model name] [dict get $corner column] $side" CASE $name \
+                TITLE "$title [dict get $corner column] $side, $part" CASE $name \
                 HEADER $header DEVICE $device \
                 SOURCE [source_pwl $load $vcc $edges] LOAD [load_lines $load [dict get $settings line]] \
-                STEP [dict get $settings step] T_END [dict get $edges end]]]
-            set job [::anvil::sim::prepare [file join $base [dict get $model name]] $name-$side $deck]
+                STEP [dict get $settings step] T_END [dict get $edges end] MAX_STEP $maxStep]]
+            set job [::anvil::sim::prepare $folder $part-$name-$side $deck]
             dict set job stop [dict get $edges end]
-            dict set job meta [dict create model [dict get $model name] load $name side $side vcc $vcc]
+            dict set job meta [dict create model [dict get $model name] part $part load $name side $side vcc $vcc]
             lappend jobs $job
         }
     }
     return $jobs
 }
 
-# Figures of one model from its finished runs: per load and edge, and the worst
-proc ::anvil::playback::receiver_figures {name done} {
+# Figures of one part of a model from its finished runs: per load and edge, and the worst
+proc ::anvil::playback::receiver_figures {name part done} {
     set settings [settings]
     set edges [dict get $settings source_edges]
     set waves [dict create]
     foreach job $done {
         set meta [dict get $job meta]
-        if {[dict get $meta model] ne $name} {
+        if {[dict get $meta model] ne $name || [dict get $meta part] ne $part} {
             continue
         }
         set data [dict get $job data]
         dict set waves [dict get $meta load] [dict get $meta side] \
             [list [::anvil::sim::column $data time] [::anvil::sim::column $data v(pad)]]
         set vcc [dict get $meta vcc]
+    }
+    if {[dict size $waves] == 0} {
+        ::anvil::fail "no $part playback runs of $name"
     }
     set level [expr {0.5 * $vcc}]
     set rows {}
@@ -120,6 +131,36 @@ proc ::anvil::playback::receiver_figures {name done} {
         }
     }
     return [dict create rows $rows crossing_ratio $worstRatio voltage_error_mv $worstError]
+}
+
+# Parts a model is played in: an Input model as a receiver, an Output model as a driver, and a
+# 3-state or I/O model as a driver and disabled on the receiver loads
+proc ::anvil::playback::model_parts {config loads} {
+    switch -- [dict get $config model_type] {
+        Input {return receiver}
+        Output {return driver}
+        3-state - I/O {
+            # the fixture loads judge the driver alone
+            return [expr {$loads eq "driver_loads" ? {driver disabled} : {driver}}]
+        }
+    }
+    ::anvil::fail "model [dict get $config name]: playback of [dict get $config model_type] models is not built yet"
+}
+
+# Figures of a model over its parts: the worst of each figure, and each part's own
+proc ::anvil::playback::model_figures {name parts done} {
+    set figures [dict create parts [dict create] crossing_ratio "" voltage_error_mv 0.0]
+    foreach part $parts {
+        set own [expr {$part eq "driver" ? [driver_figures $name $done] : [receiver_figures $name $part $done]}]
+        dict set figures parts $part $own
+        set ratio [dict get $own crossing_ratio]
+        if {$ratio ne ""} {
+            set worst [dict get $figures crossing_ratio]
+            dict set figures crossing_ratio [expr {$worst eq "" ? $ratio : max($worst, $ratio)}]
+        }
+        dict set figures voltage_error_mv [expr {max([dict get $figures voltage_error_mv], [dict get $own voltage_error_mv])}]
+    }
+    return $figures
 }
 
 # Plays every model of a cell in the working file at one corner or, outside signoff, at each
@@ -154,7 +195,7 @@ proc ::anvil::playback::play_cell {workPath releasePath cell {models {}} {corner
 
     set results [dict create]
     set runs [dict create]
-    set kinds [dict create]
+    set parts [dict create]
     dict for {name entry} $plan {
         lassign $entry corner header netlist base
         set jobs {}
@@ -163,22 +204,20 @@ proc ::anvil::playback::play_cell {workPath releasePath cell {models {}} {corner
             if {[dict get $config cell] ne $cell} {
                 ::anvil::fail "model $modelName belongs to [dict get $config cell], not $cell"
             }
-            switch -- [dict get $config model_type] {
-                Input {set kind receiver}
-                Output {set kind driver}
-                default {::anvil::fail "model $modelName: playback of [dict get $config model_type] models is not built yet"}
+            dict set parts $modelName [model_parts $config $loads]
+            set model [find_model $work $modelName]
+            set arguments [list $model $config $corner [dict get $corner column] $header $netlist $base]
+            foreach part [dict get $parts $modelName] {
+                switch -- $part {
+                    driver {lappend jobs {*}[driver_jobs {*}$arguments $loads]}
+                    default {lappend jobs {*}[receiver_jobs {*}$arguments $part]}
+                }
             }
-            dict set kinds $modelName $kind
-            set arguments [list [find_model $work $modelName] $config $corner [dict get $corner column] $header $netlist $base]
-            if {$kind eq "driver"} {
-                lappend arguments $loads
-            }
-            lappend jobs {*}[${kind}_jobs {*}$arguments]
         }
         set done [::anvil::sim::run_all $jobs]
         dict set runs $name [lmap job $done {dict merge [dict get $job meta] [dict create folder [dict get $job folder]]}]
         foreach modelName $models {
-            dict set results $name $modelName [[dict get $kinds $modelName]_figures $modelName $done]
+            dict set results $name $modelName [model_figures $modelName [dict get $parts $modelName] $done]
         }
     }
     return [dict create results $results released $released models $models runs $runs]
@@ -195,6 +234,16 @@ proc ::anvil::playback::figure_lines {corner released} {
             lappend lines "${model}_crossing_ratio = [format %.4g [dict get $figures crossing_ratio]]"
         }
         lappend lines "${model}_voltage_error_mv = [format %.4g [dict get $figures voltage_error_mv]]"
+
+        # a model played in two parts prints each part's figures too
+        if {[dict exists $figures parts] && [dict size [dict get $figures parts]] > 1} {
+            dict for {part own} [dict get $figures parts] {
+                if {[dict get $own crossing_ratio] ne ""} {
+                    lappend lines "${model}_${part}_crossing_ratio = [format %.4g [dict get $own crossing_ratio]]"
+                }
+                lappend lines "${model}_${part}_voltage_error_mv = [format %.4g [dict get $own voltage_error_mv]]"
+            }
+        }
         if {$model in $released && [dict get $figures crossing_ratio] ne ""} {
             set cellRatio [expr {$cellRatio eq "" ? [dict get $figures crossing_ratio] : max($cellRatio, [dict get $figures crossing_ratio])}]
             set cellError [expr {$cellError eq "" ? [dict get $figures voltage_error_mv] : max($cellError, [dict get $figures voltage_error_mv])}]

@@ -75,14 +75,16 @@ proc ::anvil::playback::driver_jobs {model config corner column transistorHeader
         set window [::anvil::sim::window_points $start $ramp $fine [expr {$start + $fineEnd}] 0 0 $end]
         dict for {name load} [dict get $settings $loads] {
             lassign [driver_load_lines $load [dict get $settings line] $vcc] loadLines saves
-            foreach {side header device} [list transistor $transistorHeader $transistor behavioral "" $behavioral] {
+            foreach {side header device folder title} [list \
+                    transistor $transistorHeader $transistor [file join $base transistor] [dict get $config cell] \
+                    behavioral "" $behavioral [file join $base [dict get $model name]] [dict get $model name]] {
                 set deck [::anvil::sim::render playback_driver.sp [dict create \
-                    TITLE "[dict get $model name] [dict get $corner column] $side $edge" CASE $name \
+                    TITLE "$title [dict get $corner column] $side $edge" CASE $name \
                     HEADER $header DEVICE $device LOAD $loadLines SAVES $saves WINDOW $window \
                     STEP [format %.6g $fine] T_END [format %.12g $end] MAX_STEP [format %.6g [dict get $settings driver_step]]]]
-                set job [::anvil::sim::prepare [file join $base [dict get $model name]] $name-$edge-$side $deck]
+                set job [::anvil::sim::prepare $folder driver-$name-$edge-$side $deck]
                 dict set job stop $end
-                dict set job meta [dict create model [dict get $model name] load $name edge $edge side $side \
+                dict set job meta [dict create model [dict get $model name] part driver load $name edge $edge side $side \
                     vcc $vcc start $start ramp $ramp end $end far [expr {$saves ne ""}] \
                     crossing [expr {![dict exists $load crossing] || [dict get $load crossing]}]]
                 lappend jobs $job
@@ -99,7 +101,7 @@ proc ::anvil::playback::driver_figures {name done} {
     set measured [dict create]
     foreach job $done {
         set meta [dict get $job meta]
-        if {[dict get $meta model] ne $name || ![dict exists $meta edge]} {
+        if {[dict get $meta model] ne $name || [dict get $meta part] ne "driver"} {
             continue
         }
         set data [dict get $job data]

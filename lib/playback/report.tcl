@@ -11,6 +11,43 @@ proc ::anvil::playback::made_by {command} {
     return "Made by `$command` at commit $commit."
 }
 
+# Table, worst figures and error histogram of one part of a model
+proc ::anvil::playback::part_text {result edges} {
+    set text "\n| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|\n"
+    set all {}
+    foreach row [dict get $result rows] {
+        set crossing [dict get $row crossing]
+        set voltage [dict get $row voltage]
+        set point [expr {[dict exists $row point] ? [dict get $row point] : "pad"}]
+        if {$crossing eq ""} {
+            set crossingText "not measured | | | |"
+        } else {
+            set crossingText "[format %.1f [expr {[dict get $crossing transistor] * 1e12}]] |\
+                [format %.1f [expr {[dict get $crossing behavioral] * 1e12}]] | [format %.1f [expr {[dict get $crossing bound] * 1e12}]] |\
+                [format %.3f [dict get $crossing ratio]] |"
+        }
+        append text "| [dict get $row load] | [dict get $row edge] | $point | $crossingText\
+            [format %.2f [dict get $voltage error_mv]] | [format %.3f [expr {[dict get $voltage time] * 1e9}]] |\n"
+        lappend all {*}[dict get $voltage differences]
+    }
+    set ratio [dict get $result crossing_ratio]
+    append text "\nWorst over loads and edges: crossing ratio [expr {$ratio eq "" ? "not measured" : [format %.3f $ratio]}],\
+        voltage error [format %.2f [dict get $result voltage_error_mv]] mV.\n"
+    append text "\nError histogram, samples of |transistor - model| over all loads and edges:\n\n"
+    set labels {}
+    set previous 0
+    foreach edge $edges {
+        lappend labels "$previous to $edge mV"
+        set previous $edge
+    }
+    lappend labels "$previous mV or more"
+    append text "| [join $labels { | }] |\n"
+    append text "|[string repeat ---| [llength $labels]]\n"
+    append text "| [join [histogram $all $edges] { | }] |\n"
+    return $text
+}
+
 proc ::anvil::playback::report_text {cornerName cell figures released command} {
     set settings [settings]
     set edges [dict get $settings histogram_bins]
@@ -21,39 +58,19 @@ proc ::anvil::playback::report_text {cornerName cell figures released command} {
     append text "A crossing ratio is the Vmeas crossing error over the larger of 5 percent of the transistor's time and 2 ps.\n"
     dict for {model result} $figures {
         set status [expr {$model in $released ? "in the release file" : "left out of the release file"}]
-        append text "\n## $model ($status)\n\n"
-        append text "| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) |\n"
-        append text "|---|---|---|---|---|---|---|---|---|\n"
-        set all {}
-        foreach row [dict get $result rows] {
-            set crossing [dict get $row crossing]
-            set voltage [dict get $row voltage]
-            set point [expr {[dict exists $row point] ? [dict get $row point] : "pad"}]
-            if {$crossing eq ""} {
-                set crossingText "not measured | | | |"
-            } else {
-                set crossingText "[format %.1f [expr {[dict get $crossing transistor] * 1e12}]] |\
-                    [format %.1f [expr {[dict get $crossing behavioral] * 1e12}]] | [format %.1f [expr {[dict get $crossing bound] * 1e12}]] |\
-                    [format %.3f [dict get $crossing ratio]] |"
+        append text "\n## $model ($status)\n"
+        set parts [dict get $result parts]
+        dict for {part own} $parts {
+            if {[dict size $parts] > 1} {
+                append text "\n### [dict get {driver "Driver, on the driver loads" disabled "Driver disabled, on the receiver loads"} $part]\n"
             }
-            append text "| [dict get $row load] | [dict get $row edge] | $point | $crossingText\
-                [format %.2f [dict get $voltage error_mv]] | [format %.3f [expr {[dict get $voltage time] * 1e9}]] |\n"
-            lappend all {*}[dict get $voltage differences]
+            append text [part_text $own $edges]
         }
-        set ratio [dict get $result crossing_ratio]
-        append text "\nWorst over loads and edges: crossing ratio [expr {$ratio eq "" ? "not measured" : [format %.3f $ratio]}],\
-            voltage error [format %.2f [dict get $result voltage_error_mv]] mV.\n"
-        append text "\nError histogram, samples of |transistor - model| over all loads and edges:\n\n"
-        set labels {}
-        set previous 0
-        foreach edge $edges {
-            lappend labels "$previous to $edge mV"
-            set previous $edge
+        if {[dict size $parts] > 1} {
+            set ratio [dict get $result crossing_ratio]
+            append text "\nWorst over both parts: crossing ratio [expr {$ratio eq "" ? "not measured" : [format %.3f $ratio]}],\
+                voltage error [format %.2f [dict get $result voltage_error_mv]] mV.\n"
         }
-        lappend labels "$previous mV or more"
-        append text "| [join $labels { | }] |\n"
-        append text "|[string repeat ---| [llength $labels]]\n"
-        append text "| [join [histogram $all $edges] { | }] |\n"
     }
     return $text
 }

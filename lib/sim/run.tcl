@@ -49,7 +49,13 @@ proc ::anvil::sim::run_all {jobs} {
     variable failures {}
     set limit [job_limit]
     set queue {}
+    set queued [dict create]
     foreach job $jobs {
+        # two models whose decks agree share a folder, which is run once
+        if {[dict exists $queued [dict get $job folder]]} {
+            continue
+        }
+        dict set queued [dict get $job folder] 1
         if {![is_complete $job]} {
             file delete -force [dict get $job folder]
             file mkdir [dict get $job folder]

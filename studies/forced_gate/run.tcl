@@ -81,7 +81,7 @@ proc ::forced_gate::main {cornerName} {
     }
 
     # fixture reruns with the gates saved
-    set indexPath [file join $root build runs $model_name index.tcl]
+    set indexPath [file join $root build index $model_name.tcl]
     set index [::anvil::read_text $indexPath]
     set jobs {}
     dict for {edge kind} $fixtures {

@@ -31,7 +31,8 @@ Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` me
 that failed stands on the pending list, and no release is cut while `signoff/pending` holds a row.
 
 `ANVIL_JOBS` sets how many ngspice runs go at once. It defaults to the number of cores, and to a
-third of it inside signoff, which runs the three corners side by side.
+third of it inside signoff, which runs the three corners side by side. `make test` runs as many
+test suites side by side and prints the output of each whole, in name order.
 
 ## Stages
 
@@ -39,7 +40,7 @@ third of it inside signoff, which runs the three corners side by side.
 |---|---|
 | `bin/anvil netlist CELL` | `build/netlist/CELL.spice`, `CELL.pins`, `reports/netlist/CELL.md` |
 | `bin/anvil modes CELL` | `build/netlist/CELL.modes`, and the drive-mode and slew-control sections of `reports/netlist/CELL.md` |
-| `bin/anvil extract MODEL ?--corner NAME?` | `build/runs/MODEL/CORNER/RUN/` and `build/runs/MODEL/index.tcl`; `--corner` re-extracts one corner of a driver model and keeps the others and the shared V-t stop time from the index |
+| `bin/anvil extract MODEL ?--corner NAME?` | runs in `build/runs/KIND-KEY/` and the model's index of them in `build/index/MODEL.tcl`; `--corner` re-extracts one corner of a driver model and keeps the others and the shared V-t stop time from the index |
 | `bin/anvil assemble FILE` | `build/ibis/work/FILE`, `build/ibis/FILE` and `reports/ibis/FILE.md` |
 | `bin/anvil check ?--json? FILE...` | the findings on any IBIS file, one a line (`doc/check.md`); `make` keeps them in `build/check/` |
 | `bin/anvil playback FILE MODEL ?--corner NAME? ?--fixtures? ?--judge?` | the playback figures, `build/playback/CELL/CORNER.md` and `.runs`; `--fixtures` plays a driver on its own two 50 ohm fixtures, and `--judge` exits 1 with a line for each model and corner past a bound |
@@ -54,10 +55,17 @@ The design is described in `doc/design_review.rst` together with the findings of
 
 ## Models
 
-| model | cell | corners | status |
-|---|---|---|---|
-| `xres4v2_input` | `sky130_fd_io__top_xres4v2` | typ, min, max | written, played back by the bench `playback_xres` |
-| `gpiov2_output` | `sky130_fd_io__top_gpiov2` | typ, min, max | built into the working file and played by the bench `playback_gpio`; it misses the playback bounds at every corner, so it is left out of the release file and stands in `signoff/pending` with its figures |
+Each model is reached from the [Pin] row of its cell's pad. A cell with one model names it
+there, and a cell with several names its [Model Selector], whose rows list the models.
 
-The gpiov2 3-state and I/O models, the QA rules and most planted faults are not built yet and
-stand in `signoff/pending`.
+| model | cell | reached by | status |
+|---|---|---|---|
+| `xres4v2_input` | `sky130_fd_io__top_xres4v2` | the PAD pin | written, played back by the bench `playback_xres` |
+| `gpiov2_io` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | built and played by `playback_gpio` as a driver and disabled on the receiver loads; listed in `signoff/pending` |
+| `gpiov2_3state` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | as `gpiov2_io` |
+| `gpiov2_output` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | built and played by `playback_gpio` as a driver; listed in `signoff/pending` |
+
+A listed model misses the playback bounds at some corner. It is left out of the release file and
+stands in `signoff/pending` with its figures, and `build/ibis/work/` keeps it with its selector
+row. The 3-state and Output models share every run, because their pin settings agree.
+The QA rules and most planted faults are not built yet and stand in `signoff/pending`.
