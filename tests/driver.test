@@ -54,6 +54,35 @@ proc ::fake::state {deck} {
     return [expr {$level > 0 ? "high" : "low"}]
 }
 
+# Receiver ramp up to Vcc and back: the output rises at trip_rise and falls at trip_fall, each a
+# linear function {offset slope} of Vcc
+proc reset_trips {} {
+    set ::fake::trip_rise {0.0 0.6}
+    set ::fake::trip_fall {0.0 0.4}
+}
+reset_trips
+
+proc ::fake::threshold {job} {
+    variable trip_rise
+    variable trip_fall
+    set meta [dict get $job meta]
+    set vcc [dict get $meta vcc]
+    set top [dict get $meta top]
+    set rise [expr {[lindex $trip_rise 0] + [lindex $trip_rise 1] * $vcc}]
+    set fall [expr {[lindex $trip_fall 0] + [lindex $trip_fall 1] * $vcc}]
+    set rows {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {2.0 * $top * $k / 2000}]
+        set up [expr {$t <= $top}]
+        set v [expr {$up ? $vcc * $t / $top : $vcc * (2.0 - $t / $top)}]
+        # linear through each trip, so that the mid-swing crossing falls exactly on it
+        set trip [expr {$up ? $rise : $fall}]
+        set out [expr {min(1.8, max(0.0, 0.9 + 10.0 * ($v - $trip)))}]
+        lappend rows [list $t $v $out]
+    }
+    write [dict get $job folder] "time v(pad) [dict get $meta receiver]" $rows
+}
+
 proc ::fake::write {folder header rows} {
     set text "$header\n"
     foreach row $rows {
@@ -155,6 +184,7 @@ proc ::fake::run_all {jobs} {
         switch -glob -- $kind {
             iv_* {::fake::iv $job}
             ccomp {::fake::ccomp $job}
+            threshold {::fake::threshold $job}
             probe - table {::fake::vt $job}
         }
         lappend ::fake::runs [dict get $job folder]
@@ -169,14 +199,17 @@ set ::cell anvil_test_driver
 ::anvil::write_text [file join $::anvil::root build netlist $::cell.spice] \
     "* written test input: the made-up driver of tests/driver.test\n.SUBCKT $::cell PAD OUT OE_N VDDIO VSSIO\n.ENDS $::cell\n"
 ::anvil::write_text [file join $::anvil::root build netlist $::cell.pins] \
-    "PAD {role pad}\nOUT {role control level VCCD}\nOE_N {role control level VCCD}\nVDDIO {role supply kind power}\nVSSIO {role supply kind ground}\n"
+    "PAD {role pad}\nOUT {role control level VCCD}\nOE_N {role control level VCCD}\nIN {role output}\nVDDIO {role supply kind power}\nVSSIO {role supply kind ground}\n"
 set ::config [dict create name test_output cell $::cell model_type Output vcc VDDIO input OUT \
     disabled {OE_N 1} controls {OE_N 0} supplies {VDDIO vddio VSSIO 0 VCCD vdd}]
 
-proc fake_extract {base {only {}}} {
+proc fake_extract {base {only {}} {config ""}} {
+    if {$config eq ""} {
+        set config $::config
+    }
     rename ::anvil::sim::run_all ::anvil::sim::real_run_all
     rename ::fake::run_all ::anvil::sim::run_all
-    set status [catch {::anvil::extract::extract_driver $::config $base [file join $base index.tcl] $only} result options]
+    set status [catch {::anvil::extract::extract_driver $config $base [file join $base index.tcl] $only} result options]
     rename ::anvil::sim::run_all ::fake::run_all
     rename ::anvil::sim::real_run_all ::anvil::sim::run_all
     return -options $options $result
@@ -493,6 +526,48 @@ test driver-table-value {a clamp table is read between rows per column, in its l
     # 0.3 + 3 * 0.145 = 0.735 A
     lmap {column x} {1 -0.25 3 1.5 2 -3.0 2 5.0} {format %.4f [::anvil::extract::table_value $rows $column $x]}
 } -result {-0.1250 0.2975 -1.2200 0.7350}
+
+# I/O thresholds
+set ::io_config [dict replace $::config name test_io model_type I/O receiver IN]
+
+proc io_model {} {
+    set index [fake_extract [scratch_dir driver-io] {} $::io_config]
+    return [::anvil::extract::driver_model_from $::io_config $index]
+}
+
+test driver-io-thresholds {Vinh is the highest rising trip and Vinl the lowest falling one, whichever corner gives them} -body {
+    # rising 0.6 Vcc and falling 0.4 Vcc: Vinh 2.16 V at max and Vinl 1.2 V at min; then the
+    # reverse slopes, which give the same extremes at the other corners
+    set growing [io_model]
+    set ::fake::trip_rise {3.96 -0.6}
+    set ::fake::trip_fall {2.64 -0.4}
+    set shrinking [io_model]
+    reset_trips
+    # each threshold lies within 1 mV outside its extreme trip point, as rounding to whole mV leaves it
+    lmap io [list $growing $shrinking] {
+        set vinl [dict get $io vinl]
+        set vinh [dict get $io vinh]
+        list [dict get $io model_type] [expr {$vinh >= 2.16 - 1e-9 && $vinh <= 2.161}] [expr {$vinl <= 1.2 + 1e-9 && $vinl >= 1.199}] \
+            [lmap corner {typ min max} {lmap value [dict get $io trips $corner] {format %.3f $value}}]
+    }
+} -result {{I/O 1 1 {{1.980 1.320} {1.800 1.200} {2.160 1.440}}} {I/O 1 1 {{1.980 1.320} {2.160 1.440} {1.800 1.200}}}}
+
+test driver-io-threshold-outside {a rising trip point 0.1 mV above the written Vinh is refused} -body {
+    set io [io_model]
+    set trips [dict get $io trips]
+    dict set trips max [list [expr {[dict get $io vinh] + 1e-4}] [lindex [dict get $trips max] 1]]
+    ::anvil::extract::check_thresholds [dict get $io vinl] [dict get $io vinh] $trips
+} -returnCodes error -match glob -result {Vinh 2.16* V lies below the rising trip point 2.160* V at max}
+
+test driver-io-threshold-missing {an I/O model whose index has no threshold run is refused} -body {
+    set ioIndex [fake_extract [scratch_dir driver-io] {} $::io_config]
+    dict unset ioIndex corners min threshold
+    ::anvil::extract::driver_model_from $::io_config $ioIndex
+} -returnCodes error -result {test_io has no threshold run at min}
+
+test driver-output-no-threshold {an Output model runs no threshold ramp and writes no thresholds} -body {
+    list [dict exists $::index corners typ threshold] [dict exists $::model vinl]
+} -result {0 0}
 
 # components and selectors
 test driver-cell-entries {one model sits on the pad, several on the cell's selector, none leaves no component} -body {
