@@ -18,7 +18,8 @@ set line {z0 50 delay 1e-9}
 set step 5e-12
 set sample 10e-12
 
-# longest time step of a disabled driver's receiver runs
+# Longest time step of a disabled driver's receiver runs. At 5 ps the gpiov2 pad takes four
+# times as long, and the figures move by at most 2.5 mV (studies/disabled_step/report.md).
 set disabled_step 25e-12
 
 # |transistor - model| bins of the error histograms, in mV
