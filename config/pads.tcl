@@ -8,23 +8,27 @@ set supplies {
     VSSIO 0  VSSIO_Q 0  VSSD 0  VSSA 0
 }
 
-# Probe settings of each cell, under which the output follows its input. anvil modes measures
-# the drive-mode codes and finds the slew control from these settings.
+# Probe settings of each cell, under which the output follows its input and the receiver follows
+# the pad. anvil modes measures the drive-mode codes and finds the slew control, the output enable
+# and the input-buffer controls from these settings.
 set cells {
     sky130_fd_io__top_gpiov2 {
         vcc VDDIO
         input OUT
+        receiver IN
         controls {
             OE_N 0 ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
-            ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 1 IB_MODE_SEL 0 VTRIP_SEL 0
+            ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 0 IB_MODE_SEL 0 VTRIP_SEL 0
             ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0 SLOW 0
         }
     }
 }
 
-# Pin settings of each model. A driver model names its drive mode and slew by the class that
-# anvil modes measured, never by a code or a pin, and model_config turns the classes into pin
-# settings from build/netlist/CELL.modes.
+# Pin settings of each model. A driver model names its drive mode, slew and input buffer by the
+# class that anvil modes measured, never by a code or a pin, and model_config turns the classes
+# into pin settings from build/netlist/CELL.modes. A model with a drive also gets the output
+# enable and its disabled state from there, and input_buffer, off or follows_vddio, sets the input
+# disable and the input-buffer mode.
 # EN_VDDIO_SIG_H high puts the xres4v2 input buffer in its VDDIO mode, the mode of a 3.3 V board
 set models {
     xres4v2_input {
@@ -41,11 +45,10 @@ set models {
         input OUT
         drive {pullup strong pulldown strong}
         slew fast
-        disabled {OE_N 1}
+        input_buffer off
         controls {
-            OE_N 0 ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
-            ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 1 IB_MODE_SEL 0 VTRIP_SEL 0
-            ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
+            ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
+            ENABLE_VDDIO 1 HLD_OVR 0 ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
         }
     }
 }

@@ -7,8 +7,8 @@ proc ::anvil::extract::net_name {port} {
     return [string tolower [regsub -all {[^A-Za-z0-9_]} $port _]]
 }
 
-# Model configuration from config/pads.tcl, with the supply table. A drive or slew class becomes
-# pin settings from the cell's measured modes in build/netlist/CELL.modes.
+# Model configuration from config/pads.tcl, with the supply table. A drive or slew class and an
+# input-buffer setting become pin settings from the measured modes in build/netlist/CELL.modes.
 proc ::anvil::extract::model_config {model} {
     set pads [::anvil::config::load pads.tcl]
     if {![dict exists $pads models $model]} {
@@ -17,7 +17,7 @@ proc ::anvil::extract::model_config {model} {
     set config [dict get $pads models $model]
     dict set config name $model
     dict set config supplies [dict get $pads supplies]
-    if {[dict exists $config drive] || [dict exists $config slew]} {
+    if {[dict exists $config drive] || [dict exists $config slew] || [dict exists $config input_buffer]} {
         set path [file join $::anvil::root build netlist [dict get $config cell].modes]
         set config [resolve_modes $config $path]
     }

@@ -1,7 +1,7 @@
 # Drive-mode classes and the slew control of a pad cell, measured at typ under the cell's probe
-# settings. One run steps the drive-mode bus through every code with the input low and high, and
+# settings. Two runs step the drive-mode bus through the codes with the input low and high, and
 # the settled pad voltage into a resistor to Vcc/2 classes each driver by its equivalent
-# resistance. A second run flips each other control in turn, and the one flip that slows both
+# resistance. The slew run flips each other control in turn, and the one flip that slows both
 # edges without moving the levels names the slew control.
 
 namespace eval ::anvil::extract {
@@ -12,6 +12,9 @@ namespace eval ::anvil::extract {
     variable drive_state_seconds 100e-9
     variable drive_max_step 10e-9
     variable drive_settle_ratio 1.25
+
+    # the codes are split over two runs, so that both cores of a two-core machine work on them
+    variable drive_runs 2
 
     # Class boundaries, each more than a decade from every class that the gpiov2 pad gave at typ:
     # strong 10 to 34 ohm, weak 4.7 to 4.8 kohm, off 320 Mohm or open. An off driver leaves the pad
@@ -150,8 +153,21 @@ proc ::anvil::extract::check_probe_settings {config pins bus} {
     }
 }
 
-# The run that steps every code with the input low, then high
-proc ::anvil::extract::drive_job {config corner header netlist pins base} {
+# The drive runs, each over an equal share of the codes
+proc ::anvil::extract::drive_jobs {config corner header netlist pins base} {
+    variable drive_runs
+    set codes [bus_codes [bus_ports $pins]]
+    set share [expr {([llength $codes] + $drive_runs - 1) / $drive_runs}]
+    set jobs {}
+    for {set first 0} {$first < [llength $codes]} {incr first $share} {
+        lappend jobs [drive_job $config $corner $header $netlist $pins $base \
+            [lrange $codes $first [expr {$first + $share - 1}]] drive-[llength $jobs]]
+    }
+    return $jobs
+}
+
+# The run that steps the given codes with the input low, then high
+proc ::anvil::extract::drive_job {config corner header netlist pins base codes name} {
     variable drive_load_ohms
     variable drive_state_seconds
     variable drive_max_step
@@ -161,7 +177,7 @@ proc ::anvil::extract::drive_job {config corner header netlist pins base} {
     set input [dict get $config input]
 
     set states {}
-    foreach code [bus_codes $bus] {
+    foreach code $codes {
         foreach level {0 1} {
             lappend states [list $code $level]
         }
@@ -186,7 +202,7 @@ proc ::anvil::extract::drive_job {config corner header netlist pins base} {
         DUT [dut_lines $config $corner $pins pad $sources] \
         LOAD_OHMS $drive_load_ohms V_MID [expr {$vcc / 2.0}] \
         STEP [time_text [expr {$input_ramp_seconds / 10.0}]] T_END [time_text $end] MAX_STEP [time_text $drive_max_step]]]
-    set job [::anvil::sim::prepare $base drive $deck]
+    set job [::anvil::sim::prepare $base $name $deck]
     dict set job stop [expr {double([time_text $end])}]
     dict set job meta [dict create bus $bus states $states window $drive_state_seconds \
         vcc $vcc load_ohms $drive_load_ohms]
@@ -331,12 +347,7 @@ proc ::anvil::extract::slew_job {config corner header netlist pins base strongCo
     set bus [bus_ports $pins]
     check_probe_settings $config $pins $bus
     set input [dict get $config input]
-    set candidates [slew_candidates $config $pins]
-    foreach port $candidates {
-        if {![dict exists $config controls $port]} {
-            ::anvil::fail "config/pads.tcl: the probe settings of $cell do not set $port, so its flip is not known"
-        }
-    }
+    set flips [flip_settings $config $pins]
 
     set probe $config
     dict set probe controls [dict merge [dict get $config controls] [code_settings $bus $strongCode]]
@@ -348,9 +359,8 @@ proc ::anvil::extract::slew_job {config corner header netlist pins base strongCo
     set sources [dict create $input "pwl($rising)"]
     set runs {}
     set cases [dict create probe [dict create rise data.txt fall probe_fall.txt]]
-    foreach port $candidates {
-        set setting [dict get $config controls $port]
-        set flipped [expr {$setting ? 0 : 1}]
+    dict for {port values} $flips {
+        lassign $values setting flipped
         set from [control_voltage $config $corner $pins $port $setting]
         set to [control_voltage $config $corner $pins $port $flipped]
         dict set sources $port "pwl(0 $from)"
@@ -547,7 +557,8 @@ proc ::anvil::extract::slew_line {port figures} {
     return $text
 }
 
-# Both runs for one cell; returns the modes dict
+# Every run for one cell; returns the modes dict. The slew and roles runs both wait for the
+# strong code and go to the pool together, and the trip runs wait for the roles.
 proc ::anvil::extract::measure_modes {config corner header netlist pins base} {
     variable drive_load_ohms
     variable drive_state_seconds
@@ -557,11 +568,24 @@ proc ::anvil::extract::measure_modes {config corner header netlist pins base} {
     variable slew_edge_seconds
     variable strong_below
     variable off_above
-    set drive [lindex [::anvil::sim::run_all [list [drive_job $config $corner $header $netlist $pins $base]]] 0]
-    set codes [classify_drive $drive]
+    set drives [::anvil::sim::run_all [drive_jobs $config $corner $header $netlist $pins $base]]
+    set codes [dict merge {*}[lmap job $drives {classify_drive $job}]]
     set strong [code_of $codes strong strong]
-    set slewRun [lindex [::anvil::sim::run_all [list [slew_job $config $corner $header $netlist $pins $base $strong]]] 0]
+
+    lassign [::anvil::sim::run_all [list \
+        [slew_job $config $corner $header $netlist $pins $base $strong] \
+        [roles_job $config $corner $header $netlist $pins $base $strong]]] slewRun rolesRun
     set slew [find_slew $slewRun]
+    set roles [find_roles $rolesRun]
+
+    set tripRuns [::anvil::sim::run_all [trip_jobs $config $corner $header $netlist $pins $base $strong $roles]]
+    set inputModes [classify_modes $tripRuns [dict get $roles controls]]
+    dict set inputModes ramp_seconds [dict get [lindex $tripRuns 0] meta ramp_seconds]
+    dict set inputModes step_volts [dict get [lindex $tripRuns 0] meta step_volts]
+    dict set inputModes bounds [input_bounds]
+    dict set inputModes supplies [vddio_supplies $config $pins]
+    dict set inputModes process [dict get $corner process]
+    dict set inputModes temp [dict get $corner temp]
 
     dict set slew load_ohms $slew_load_ohms
     dict set slew flip_at $slew_flip_at
@@ -572,8 +596,13 @@ proc ::anvil::extract::measure_modes {config corner header netlist pins base} {
         load_ohms $drive_load_ohms state_seconds $drive_state_seconds \
         boundaries [dict create strong_below $strong_below off_above $off_above] \
         strong_code $strong codes $codes slew $slew \
-        runs [dict create modes_drive [relative_folder [dict get $drive folder]] \
-            modes_slew [relative_folder [dict get $slewRun folder]]]]
+        receiver [receiver_port $config $pins] \
+        output_enable [dict get $roles output_enable] input_disable [dict get $roles input_disable] \
+        roles [dict remove $roles output_enable input_disable controls] input_modes $inputModes \
+        runs [dict create modes_drive [lmap job $drives {relative_folder [dict get $job folder]}] \
+            modes_slew [relative_folder [dict get $slewRun folder]] \
+            modes_roles [relative_folder [dict get $rolesRun folder]] \
+            modes_trips [lmap job $tripRuns {relative_folder [dict get $job folder]}]]]
 }
 
 proc ::anvil::extract::number_text {value format} {
@@ -612,6 +641,7 @@ proc ::anvil::extract::modes_text {modes} {
         lappend lines "        [list $port [edge_text $figures]]"
     }
     lappend lines "    \}" "\}"
+    lappend lines {*}[input_lines $modes]
     lappend lines [list runs [dict get $modes runs]]
     return [join $lines \n]\n
 }
@@ -664,10 +694,11 @@ proc ::anvil::extract::read_modes {path} {
             ::anvil::fail "$name is garbled: the slew port has no $key value of 0 or 1"
         }
     }
+    check_input_entries $name $modes
     return $modes
 }
 
-# A model's drive classes and slew as pin settings, merged into its controls
+# A model's drive classes, slew and input buffer as pin settings, merged into its controls
 proc ::anvil::extract::resolve_modes {config path} {
     set model [dict get $config name]
     set modes [read_modes $path]
@@ -705,7 +736,11 @@ proc ::anvil::extract::resolve_modes {config path} {
         }
         dict set settings $port [dict get $modes slew $speed]
     }
-    dict set config controls [dict merge $controls $settings]
+    lassign [input_settings $config $modes $name] inputSettings disabled
+    dict set config controls [dict merge $controls $settings $inputSettings]
+    if {[dict size $disabled] > 0} {
+        dict set config disabled $disabled
+    }
     return $config
 }
 
@@ -737,7 +772,7 @@ proc ::anvil::extract::nanoseconds_text {value} {
     return [format %.3f [expr {$value * 1e9}]]
 }
 
-# The two report sections
+# The three report sections
 proc ::anvil::extract::modes_sections {modes command} {
     variable slew_level_tolerance
     variable slew_slower_at_least
@@ -749,11 +784,13 @@ proc ::anvil::extract::modes_sections {modes command} {
     set port [dict get $slew port]
 
     set text "## Drive modes\n\n"
-    append text [paragraph "Written by `$command` at commit [::anvil::git_commit]. One transient at the\
-        [dict get $modes corner] corner holds each code of $label for\
+    set drives [dict get $modes runs modes_drive]
+    append text [paragraph "Written by `$command` at commit [::anvil::git_commit]. Transients at the\
+        [dict get $modes corner] corner hold each code of $label for\
         [format %g [expr {[dict get $modes state_seconds] * 1e9}]] ns with $input low and then for as long\
-        with $input high, the pad loaded by [resistance_words [dict get $modes load_ohms]] to Vcc/2. The run\
-        is of deck kind `modes_drive`, in `[dict get $modes runs modes_drive]`."]
+        with $input high, the pad loaded by [resistance_words [dict get $modes load_ohms]] to Vcc/2, the codes\
+        split over [llength $drives] runs of deck kind `modes_drive`, in\
+        [join [lmap folder $drives {format `%s` $folder}] { and }]."]
     append text [paragraph "With I the load current at the end of each state, the pulldown has the\
         equivalent resistance Vpad/I and the pullup (Vcc - Vpad)/I. A driver below\
         [resistance_words [dict get $boundaries strong_below]] is strong, one above\
@@ -793,6 +830,7 @@ proc ::anvil::extract::modes_sections {modes command} {
     dict for {name figures} [dict get $slew flips] {
         append text "| $name [dict get $figures flipped] | [edge_cells $figures] | [dict get $figures verdict] |\n"
     }
+    append text \n [input_section $modes]
     return $text
 }
 
@@ -801,13 +839,13 @@ proc ::anvil::extract::edge_cells {figures} {
         [nanoseconds_text [dict get $figures rise_time]] [nanoseconds_text [dict get $figures fall_time]]] " | "]
 }
 
-# Report text with the two sections put after what anvil netlist wrote, replacing older copies
+# Report text with the sections put after what anvil netlist wrote, replacing older copies
 proc ::anvil::extract::replace_sections {text sections} {
     set kept {}
     set skipping 0
     foreach line [split [string trimright $text \n] \n] {
         if {[string match "## *" $line]} {
-            set skipping [expr {$line in {{## Drive modes} {## Slew control}}}]
+            set skipping [expr {$line in {{## Drive modes} {## Slew control} {## Output enable and input buffer}}}]
         }
         if {!$skipping} {
             lappend kept $line
@@ -816,7 +854,8 @@ proc ::anvil::extract::replace_sections {text sections} {
     return "[string trimright [join $kept \n] \n]\n\n$sections"
 }
 
-# anvil modes CELL: both runs at typ, build/netlist/CELL.modes and the report sections
+# anvil modes CELL: every run at typ, build/netlist/CELL.modes, the functions in CELL.pins and the
+# report sections
 proc ::anvil::extract::modes {cell} {
     set config [cell_config $cell]
     set pins [pins_of $cell]
@@ -832,6 +871,8 @@ proc ::anvil::extract::modes {cell} {
     set modes [measure_modes $config $corner [::anvil::sim::corner_header $corner] $netlist $pins \
         [file join $::anvil::root build modes $cell]]
     ::anvil::write_text [file join $::anvil::root build netlist $cell.modes] [modes_text $modes]
+    ::anvil::write_text [file join $::anvil::root build netlist $cell.pins] [::anvil::netlist::pins_text \
+        [dict create ports [dict keys $pins] roles [pins_with_functions $pins $modes]]]
     ::anvil::write_text $report [replace_sections [::anvil::read_text $report] [modes_sections $modes "anvil modes $cell"]]
     return $modes
 }

@@ -38,7 +38,7 @@ third of it inside signoff, which runs the three corners side by side.
 | command | writes |
 |---|---|
 | `bin/anvil netlist CELL` | `build/netlist/CELL.spice`, `CELL.pins`, `reports/netlist/CELL.md` |
-| `bin/anvil modes CELL` | `build/netlist/CELL.modes`, and the drive-mode and slew-control sections of `reports/netlist/CELL.md` |
+| `bin/anvil modes CELL` | `build/netlist/CELL.modes`, the functions of the found ports in `build/netlist/CELL.pins`, and the drive-mode, slew-control and input-buffer sections of `reports/netlist/CELL.md` |
 | `bin/anvil extract MODEL ?--corner NAME?` | `build/runs/MODEL/CORNER/RUN/` and `build/runs/MODEL/index.tcl`; `--corner` re-extracts one corner of a driver model and keeps the others and the shared V-t stop time from the index |
 | `bin/anvil assemble FILE` | `build/ibis/work/FILE`, `build/ibis/FILE` and `reports/ibis/FILE.md` |
 | `bin/anvil check ?--json? FILE...` | the findings on any IBIS file, one a line (`doc/check.md`); `make` keeps them in `build/check/` |
