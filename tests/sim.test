@@ -33,6 +33,57 @@ test sim-short-run {a run that ends before its stop time is an error} -body {
     ::anvil::sim::run_all [list [case_job short_stop 3e-9]]
 } -returnCodes error -match glob -result {*stopped at time = 1e-9, short of 3e-9*}
 
+# A stand-in ngspice on PATH: a deck that names another run waits until that run has started,
+# for at most 400 polls of 50 ms, and fails after that
+proc fake_ngspice {folder} {
+    set script [file join $folder ngspice]
+    ::anvil::write_text $script [join {
+        {#!/bin/sh}
+        {deck="$2"}
+        {name=$(sed -n 's/^\* run //p' "$deck")}
+        {touch "../$name.started"}
+        {other=$(sed -n 's/^\* waits for //p' "$deck")}
+        {if [ -n "$other" ]; then}
+        {    polls=0}
+        {    while [ ! -e "../$other.started" ]; do}
+        {        polls=$((polls + 1))}
+        {        if [ $polls -gt 400 ]; then echo "error: $other never started"; exit 1; fi}
+        {        sleep 0.05}
+        {    done}
+        {fi}
+        {printf 'time v(a)\n0 0\n1 1\n2 2\n' > data.txt}
+        {echo "anvil: run complete"}
+    } \n]\n
+    file attributes $script -permissions 0755
+}
+
+# Two runs start at once and the third waits for a slot; the long run waits until the third has
+# started. Which finished pipe the event loop reads first is not fixed, so both orders are run.
+proc pool_case {name order} {
+    set folder [scratch_dir sim-pool-$name]
+    fake_ngspice $folder
+    set runs {long last short {} last {}}
+    set jobs {}
+    foreach run $order {
+        set deck "* run $run\n"
+        if {[dict get $runs $run] ne ""} {
+            append deck "* waits for [dict get $runs $run]\n"
+        }
+        lappend jobs [::anvil::sim::prepare $folder $run $deck]
+    }
+    set saved [array get ::env]
+    set ::env(PATH) "$folder:$::env(PATH)"
+    set ::env(ANVIL_JOBS) 2
+    set status [catch {::anvil::sim::run_all $jobs} message]
+    array unset ::env
+    array set ::env $saved
+    return [list $status [llength [glob -nocomplain -directory $folder *.started]]]
+}
+
+test sim-pool-frees-first-finished {a slot frees when any run ends, not only the first started, in both orders} -body {
+    list [pool_case first {long short last}] [pool_case second {short long last}]
+} -result {{0 3} {0 3}}
+
 # raw data
 test sim-read-good {a well-formed data file is read by column} -body {
     set data [::anvil::sim::read_data [file join $simCases good.txt]]

@@ -92,10 +92,13 @@ proc ::anvil::sim::is_complete {job} {
     return [expr {[string trim [::anvil::read_text $marker]] eq [dict get $job key]}]
 }
 
+# The shell stays between the pipe and ngspice, so that the pipe ends when the run ends. With the
+# shell replaced by ngspice, whose output goes to run.log, every pipe ended at once and the pool
+# waited for its runs in the order they started, not in the order they finished.
 proc ::anvil::sim::launch {job} {
     variable running
     set folder [dict get $job folder]
-    set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"]
+    set command [list sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::anvil::sim::finished $channel $job]
