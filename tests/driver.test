@@ -569,6 +569,30 @@ test driver-output-no-threshold {an Output model runs no threshold ramp and writ
     list [dict exists $::index corners typ threshold] [dict exists $::model vinl]
 } -result {0 0}
 
+# run keys of the gpiov2 models: their typ I-V, C_comp, probe and threshold jobs and one table job
+proc gpiov2_keys {model} {
+    set folder [file join $::cases runkeys]
+    set config [::anvil::extract::model_config $model $folder]
+    set pins [::anvil::netlist::read_pins [file join $folder sky130_fd_io__top_gpiov2.pins]]
+    set corners [dict create typ [::anvil::config::corner typ]]
+    set netlist [file join $folder pad.spice]
+    set base [scratch_dir driver-keys]
+    set jobs [::anvil::extract::first_jobs $config $corners $netlist $pins $base]
+    lappend jobs [::anvil::extract::vt_job $config [dict get $corners typ] $netlist $pins $base \
+        table falling vcc {4e-12 5e-9} 3.12e-7]
+    return [lmap job $jobs {list [dict get $job name] [dict get $job key]}]
+}
+
+test driver-run-keys-shared {the 3-state model's runs are the Output model's own, and no I/O run is} -body {
+    set output [gpiov2_keys gpiov2_output]
+    set tristate [gpiov2_keys gpiov2_3state]
+    set io [gpiov2_keys gpiov2_io]
+    set outputKeys [lmap item $output {lindex $item 1}]
+    list [llength $output] [expr {$tristate eq $output}] \
+        [llength [lmap item $io {expr {[lindex $item 1] in $outputKeys ? $item : [continue]}}]] \
+        [lmap item $io {lindex $item 0}]
+} -result {9 1 0 {iv_high iv_low iv_disabled ccomp threshold probe_rising_gnd probe_rising_vcc probe_falling_gnd probe_falling_vcc table_falling_vcc}}
+
 # components and selectors
 test driver-cell-entries {one model sits on the pad, several on the cell's selector, none leaves no component} -body {
     set rows {{first {Output, drive strong}} {second {I/O, drive strong, input buffer on}}}

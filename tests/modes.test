@@ -758,7 +758,7 @@ test modes-report-input-section {the input section names the roles and the runs,
         [regexp -line {^\| OE_N 1 \| released \| follows \| follows \| 1\.7419 \| 1\.5722 \| output enable \|$} $text] \
         [regexp -line {^\| INP_DIS 1 \| switches \| does not follow \| does not follow \| none \| none \| input disable \|$} $text] \
         [regexp -line {^\| CORE_EN 0 \| switches \| does not follow \| follows \| none \| none \| none \|$} $text] \
-        [regexp -line {^\| 0 \| 0 \| 1\.5954 \| 1\.9005 \| 0\.508 \| 1\.4000 \| 1\.7000 \| 0\.500 \| follows VDDIO \|$} $text] \
+        [regexp -line {^\| 0 \| 0 \| 1\.6023 \| 1\.9000 \| 0\.496 \| 1\.4015 \| 1\.7000 \| 0\.497 \| follows VDDIO \|$} $text] \
         [regexp -all -line {^\| [01] \| [01] \| } $text]
 } -result {1 1 1 1 1 1 1 1 4}
 

@@ -8,8 +8,9 @@ proc ::anvil::extract::net_name {port} {
 }
 
 # Model configuration from config/pads.tcl, with the supply table. A drive or slew class and an
-# input-buffer setting become pin settings from the measured modes in build/netlist/CELL.modes.
-proc ::anvil::extract::model_config {model} {
+# input-buffer setting become pin settings from the measured modes in build/netlist/CELL.modes,
+# or in CELL.modes of the folder given.
+proc ::anvil::extract::model_config {model {modesFolder ""}} {
     set pads [::anvil::config::load pads.tcl]
     if {![dict exists $pads models $model]} {
         ::anvil::fail "model $model is not in config/pads.tcl"
@@ -18,7 +19,10 @@ proc ::anvil::extract::model_config {model} {
     dict set config name $model
     dict set config supplies [dict get $pads supplies]
     if {[dict exists $config drive] || [dict exists $config slew] || [dict exists $config input_buffer]} {
-        set path [file join $::anvil::root build netlist [dict get $config cell].modes]
+        if {$modesFolder eq ""} {
+            set modesFolder [file join $::anvil::root build netlist]
+        }
+        set path [file join $modesFolder [dict get $config cell].modes]
         set config [resolve_modes $config $path]
     }
     return $config

@@ -10,7 +10,7 @@ namespace eval ::anvil::extract {
     variable pad_ramp_seconds 10e-6
     variable ramp_wait 20e-9
     variable roles_step_volts 0.1
-    variable trip_step_volts 0.02
+    variable trip_step_volts 0.005
     variable trip_vddio {3.0 3.6}
 
     # A working gpiov2 receiver swings 1.8 V, 55 percent of Vcc at typ, and a disabled one less
@@ -27,11 +27,12 @@ namespace eval ::anvil::extract {
     # the roles step of 0.1 V, and the mode controls by 0.57 V or more
     variable mode_moves_above 0.25
 
-    # Slopes of trip point against VDDIO, in V/V. The gpiov2 mode that follows VDDIO gave 0.44
-    # rising and 0.30 falling, the mode with VTRIP_SEL at 1 0.21 both ways, and the two VCCHIB
-    # modes 0.02 or less. follows_above lies halfway between 0.21 and 0.30, and fixed_below at five
-    # times the slope of the VCCHIB modes and half that of the VTRIP_SEL mode. With 20 mV steps the
-    # trip points lay within 4 mV of those with 5 mV steps in the two modes tried, 0.013 in a slope.
+    # Slopes of trip point against VDDIO, in V/V. With 5 mV steps the gpiov2 mode that follows
+    # VDDIO gave 0.43 rising and 0.28 falling, the mode with VTRIP_SEL at 1 0.21 and 0.20, and
+    # the two VCCHIB modes 0.005 or less. follows_above lies between 0.21 and 0.28, and
+    # fixed_below at half the slope of the VTRIP_SEL mode. A 5 mV step bounds the error of a slope
+    # over the 0.6 V between the two VDDIO values to 0.017, and 20 mV steps to 0.067, more than
+    # the margins, which is why the trip runs take 5 mV.
     variable follows_above 0.25
     variable fixed_below 0.1
 }

@@ -87,15 +87,10 @@ proc ::anvil::sim::file_digests {paths} {
 # Files a deck includes, followed through nested includes
 proc ::anvil::sim::included_files {text {directory .}} {
     set result {}
-    set queue [list [list $text $directory]]
+    set queue [list [include_paths $text $directory]]
     while {[llength $queue] > 0} {
-        set queue [lassign $queue item]
-        lassign $item body base
-        foreach {-> path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $body] {
-            if {[file pathtype $path] ne "absolute"} {
-                set path [file join $base $path]
-            }
-            set path [file normalize $path]
+        set queue [lassign $queue paths]
+        foreach path $paths {
             if {$path in $result} {
                 continue
             }
@@ -103,10 +98,32 @@ proc ::anvil::sim::included_files {text {directory .}} {
             if {![file readable $path]} {
                 ::anvil::fail "included file $path is missing"
             }
-            lappend queue [list [::anvil::read_text $path] [file dirname $path]]
+            lappend queue [file_includes $path]
         }
     }
     return $result
+}
+
+proc ::anvil::sim::include_paths {text directory} {
+    set paths {}
+    foreach {-> path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $text] {
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join $directory $path]
+        }
+        lappend paths [file normalize $path]
+    }
+    return $paths
+}
+
+# Includes of one file, kept while its size and time stay the same: the kit's model files hold
+# 2.9 MB, which every run key would otherwise read and search again
+proc ::anvil::sim::file_includes {path} {
+    variable include_cache
+    set stamp [list [file size $path] [file mtime $path]]
+    if {![info exists include_cache($path)] || [lindex $include_cache($path) 0] ne $stamp} {
+        set include_cache($path) [list $stamp [include_paths [::anvil::read_text $path] [file dirname $path]]]
+    }
+    return [lindex $include_cache($path) 1]
 }
 
 # Key of a run: digest of the deck and of every included file's content

@@ -64,11 +64,11 @@ first PMOS whose gate it reaches.
 
 ## Drive modes
 
-Written by `anvil modes sky130_fd_io__top_gpiov2` at commit 7dd576fe2a14. Transients at the typ
+Written by `anvil modes sky130_fd_io__top_gpiov2` at commit bb02c84888bd. Transients at the typ
 corner hold each code of DM[2:0] for 100 ns with OUT low and then for as long with OUT high, the pad
 loaded by 1 kohm to Vcc/2, the codes split over 2 runs of deck kind `modes_drive`, in
-`build/modes/sky130_fd_io__top_gpiov2/drive-0-2f4132310204a62e` and
-`build/modes/sky130_fd_io__top_gpiov2/drive-1-89956ef0bc3fd881`.
+`build/modes/sky130_fd_io__top_gpiov2/drive-0-aa728f34c5f466a0` and
+`build/modes/sky130_fd_io__top_gpiov2/drive-1-e1ffae66085c0da6`.
 
 With I the load current at the end of each state, the pulldown has the equivalent resistance Vpad/I
 and the pullup (Vcc - Vpad)/I. A driver below 400 ohm is strong, one above 1 Mohm is off, as is one
@@ -91,7 +91,7 @@ The slew control is SLOW, fast at 0, its probe setting, and slow at 1. Each cont
 and DM[2:0] was flipped in turn from its probe setting, with DM[2:0] at 110, the code whose pullup
 and pulldown are strong. Each setting was run once from OUT low and once from OUT high, the control
 flipping after 1 ns and the input 20 ns later, and the pad loaded by 50 ohm to Vcc/2. The run is of
-deck kind `modes_slew`, in `build/modes/sky130_fd_io__top_gpiov2/slew-535099a537ab1f31`.
+deck kind `modes_slew`, in `build/modes/sky130_fd_io__top_gpiov2/slew-48fad1db0a36946f`.
 
 The levels are the pad voltages just before the input edge, and each edge is timed from 20 to 80
 percent between the levels of its own setting. SLOW is the one control whose flip keeps both levels
@@ -127,7 +127,7 @@ Each control other than OUT and DM[2:0] was flipped in turn from its probe setti
 transient, with DM[2:0] at 110, while a source held the pad at 0 V and from 21 ns on ramped it to
 Vcc and back in 10 us each way, with time steps of at most 100 mV of pad voltage. OUT is low on the
 way up and high on the way down. The run is of deck kind `modes_input`, in
-`build/modes/sky130_fd_io__top_gpiov2/roles-2519f87f3ea4a1c5`.
+`build/modes/sky130_fd_io__top_gpiov2/roles-8f53b8bdd80e9c3a`.
 
 The source current at the middle of each ramp shows the driver. It switches when both currents keep
 the sign of those under the probe settings and at least half their size, is released when both fall
@@ -162,10 +162,10 @@ switches and IN follows with a trip point moved by more than 0.25 V.
 
 Every mode was then ramped with OE_N at 1, INP_DIS at 0 and DM[2:0] at 110, at tt and 25 C with
 VDDIO, VDDIO_Q, VDDA and VSWITCH at 3.0 V and at 3.6 V. The pad ramps from 0 to VDDIO and back in 10
-us each way, 0.30 V/us at 3.0 V and 0.36 V/us at 3.6 V, and each time step moves it by at most 20
-mV, which bounds the resolution of a trip point. The runs are of deck kind `modes_input`, in
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-5a57d33e5227d4f2` (3.0 V) and
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-a3124e15ab7fd3c5` (3.6 V).
+us each way, 0.30 V/us at 3.0 V and 0.36 V/us at 3.6 V, and each time step moves it by at most 5 mV,
+which bounds the resolution of a trip point. The runs are of deck kind `modes_input`, in
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-71be0146759c5f79` (3.0 V) and
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-5850d045a8b0a007` (3.6 V).
 
 The slope of a trip point is its change over the change of VDDIO. A mode follows VDDIO when both of
 its slopes are at least 0.25, is fixed when both lie within 0.1 of zero, and is in neither class
@@ -173,7 +173,7 @@ otherwise.
 
 | IB_MODE_SEL | VTRIP_SEL | rising at 3.0 V (V) | rising at 3.6 V (V) | rising slope (V/V) | falling at 3.0 V (V) | falling at 3.6 V (V) | falling slope (V/V) | class |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 1.7737 | 2.0405 | 0.445 | 1.2323 | 1.4099 | 0.296 | follows VDDIO |
-| 0 | 1 | 1.3154 | 1.4405 | 0.208 | 1.1200 | 1.2437 | 0.206 | neither |
-| 1 | 0 | 1.0704 | 1.0783 | 0.013 | 0.8444 | 0.8400 | -0.007 | fixed |
-| 1 | 1 | 1.0704 | 1.0790 | 0.014 | 0.8508 | 0.8402 | -0.018 | fixed |
+| 0 | 0 | 1.7823 | 2.0381 | 0.426 | 1.2250 | 1.3950 | 0.283 | follows VDDIO |
+| 0 | 1 | 1.3154 | 1.4381 | 0.205 | 1.1200 | 1.2400 | 0.200 | neither |
+| 1 | 0 | 1.0823 | 1.0850 | 0.004 | 0.8450 | 0.8438 | -0.002 | fixed |
+| 1 | 1 | 1.0811 | 1.0838 | 0.005 | 0.8450 | 0.8450 | 0.000 | fixed |
