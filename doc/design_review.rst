@@ -121,7 +121,8 @@ Findings of the second reading
      - Assemble writes every built model to the working file, and the release file leaves out the
        listed misses.
      - ``make`` (``build/ibis/work/`` and ``build/ibis/``); the ``finger_length_doubled``
-       [[fault]], which plays the listed gpiov2_output model from the working file
+       [[fault]], which plays the listed gpiov2_output model from the working file; the listed
+       gpiov2_3state and gpiov2_io models, which the bench plays from the working file
    * - 14
      - A run keyed on its deck alone was answered from the cache after the netlist changed.
      - high
@@ -227,10 +228,13 @@ Findings of the reading of the work items
      - high
      - Nothing model-specific enters a deck or a run folder, and each model keeps an index of its
        run keys.
-     - pending ``extract:shared_runs``; the 3-state model is pending as ``ibis:gpiov2_3state``
+     - tests ``driver-run-keys-shared`` and ``sim-pool-frees-first-finished``; the disabled
+       playback's cost in ``reports/ci_budget.md``
    * - 21
      - At VDDIO = 3.3 V a threshold of half VDDIO and a fixed 1.65 V read the same, so the input
        buffer mode could not be chosen by measurement.
      - medium
      - Each input-buffer mode is run at VDDIO of 3.0 V and 3.6 V and classified by its slope.
-     - pending ``ibis:gpiov2_io``
+     - tests ``modes-trips-small-cell``, ``modes-roles-small-cell`` and the other ``modes-roles-*``,
+       ``modes-file-*`` and ``modes-resolve-*`` tests on a small cell whose trip points are known; the
+       mode table in ``reports/netlist/sky130_fd_io__top_gpiov2.md``
