@@ -19,7 +19,7 @@ IV_TABLES = {
 }
 IV_NAME = re.compile(r"^(?P<model>.+)\.iv\.(?P<table>pulldown|pullup|gnd_clamp|power_clamp)\.csv$")
 VT_NAME = re.compile(r"^(?P<model>.+)\.vt\.(?P<fixture>(rising|falling)_.+)\.csv$")
-PAIR_NAME = re.compile(r"^(?P<pair>[^.]+\.[^.]+\.[^.]+\.[^.]+\.(rising|falling|both))\.csv$")
+PAIR_NAME = re.compile(r"^(?P<pair>[^.]+\.[^.]+\.[^.]+\.[^.]+\.(rising|falling|both|disabled))\.csv$")
 CORNERS = ("typ", "min", "max")
 
 

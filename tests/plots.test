@@ -79,6 +79,21 @@ test plots-pair-receiver {a receiver pair holds both edges in one file} -body {
     csv_lines $out small_pad.typ.small_input.r33.both.csv
 } -result {time,transistor_pad,model_pad 0,0,0 1e-09,1,1.1 2e-09,2,2.2}
 
+test plots-pair-disabled {a disabled driver's receiver pair is named apart from its driver pairs on the same load} -body {
+    set folder [playback_folder disabled [dict create \
+        disabled-transistor [list model small_output part disabled load r33 side transistor vcc 3.3 folder [file join [scratch_dir plots-disabled-runs] t]] \
+        disabled-behavioral [list model small_output part disabled load r33 side behavioral vcc 3.3 folder [file join [scratch_dir plots-disabled-runs] t]]]]
+    write_data [file join $::scratch plots-disabled-runs t] {time v(pad) v(source)} {{0 0 0} {2e-9 2 3.3}}
+    set plots [file join $folder plots]
+    ::anvil::plots::export $ibisPath [file join $folder playback] $plots
+    set names [lsort [lmap path [glob -directory $plots *.r33.*.csv] {file tail $path}]]
+
+    # plot.py's own pattern of pair names, run without its matplotlib imports
+    set script [file join $::anvil::root scripts plot.py]
+    set check "import re\nfor line in open('$script'):\n    if line.startswith('PAIR_NAME'):\n        exec(line)\nprint(' '.join(str(bool(PAIR_NAME.match(name))) for name in '[join $names]'.split()))"
+    list $names [exec python3 -c $check]
+} -result {{small_pad.typ.small_input.r33.both.csv small_pad.typ.small_output.r33.disabled.csv small_pad.typ.small_output.r33.falling.csv} {True True True}}
+
 test plots-stale-files {a CSV file of an earlier export is removed} -body {
     ::anvil::write_text [file join $out gone.iv.pulldown.csv] "x,typ,min,max\n"
     ::anvil::plots::export $ibisPath [file join $base playback] $out
