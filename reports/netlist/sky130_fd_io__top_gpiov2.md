@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2
 
-Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit b1d0df36fda2 from the kit netlist
+Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit ec657c9877ff from the kit netlist
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` and the bin limits of
 `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`.
 The closure holds 95 subcircuits and 1258 devices.
@@ -64,7 +64,7 @@ first PMOS whose gate it reaches.
 
 ## Drive modes
 
-Written by `anvil modes sky130_fd_io__top_gpiov2` at commit bb02c84888bd. Transients at the typ
+Written by `anvil modes sky130_fd_io__top_gpiov2` at commit ec657c9877ff. Transients at the typ
 corner hold each code of DM[2:0] for 100 ns with OUT low and then for as long with OUT high, the pad
 loaded by 1 kohm to Vcc/2, the codes split over 2 runs of deck kind `modes_drive`, in
 `build/modes/sky130_fd_io__top_gpiov2/drive-0-aa728f34c5f466a0` and
