@@ -29,6 +29,7 @@ set cells {
 # into pin settings from build/netlist/CELL.modes. A model with a drive also gets the output
 # enable and its disabled state from there, and input_buffer, off or follows_vddio, sets the input
 # disable and the input-buffer mode.
+# A model like another takes the other's entry and changes what it names.
 # EN_VDDIO_SIG_H high puts the xres4v2 input buffer in its VDDIO mode, the mode of a 3.3 V board
 set models {
     xres4v2_input {
@@ -52,30 +53,13 @@ set models {
         }
     }
     gpiov2_3state {
-        cell sky130_fd_io__top_gpiov2
+        like gpiov2_output
         model_type 3-state
-        vcc VDDIO
-        input OUT
-        drive {pullup strong pulldown strong}
-        slew fast
-        input_buffer off
-        controls {
-            ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
-            ENABLE_VDDIO 1 HLD_OVR 0 ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
-        }
     }
     gpiov2_io {
-        cell sky130_fd_io__top_gpiov2
+        like gpiov2_output
         model_type I/O
-        vcc VDDIO
-        input OUT
         receiver IN
-        drive {pullup strong pulldown strong}
-        slew fast
         input_buffer follows_vddio
-        controls {
-            ENABLE_H 1 HLD_H_N 1 ENABLE_INP_H 0 ENABLE_VDDA_H 0 ENABLE_VSWITCH_H 0
-            ENABLE_VDDIO 1 HLD_OVR 0 ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0
-        }
     }
 }

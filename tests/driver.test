@@ -583,6 +583,13 @@ proc gpiov2_keys {model} {
     return [lmap job $jobs {list [dict get $job name] [dict get $job key]}]
 }
 
+test driver-model-like {a model like another takes its entry and changes what it names; a missing or chained like is refused} -body {
+    set models {first {cell c model_type Output controls {A 1}} second {like first model_type 3-state} third {like second} fourth {like none}}
+    list [::anvil::extract::model_entry $models second] \
+        [catch {::anvil::extract::model_entry $models third} chained] $chained \
+        [catch {::anvil::extract::model_entry $models fourth} missing] $missing
+} -result {{cell c model_type 3-state controls {A 1}} 1 {model third is like second, which is no model of config/pads.tcl without a like of its own} 1 {model fourth is like none, which is no model of config/pads.tcl without a like of its own}}
+
 test driver-run-keys-shared {the 3-state model's runs are the Output model's own, and no I/O run is} -body {
     set output [gpiov2_keys gpiov2_output]
     set tristate [gpiov2_keys gpiov2_3state]

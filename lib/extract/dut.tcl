@@ -15,7 +15,7 @@ proc ::anvil::extract::model_config {model {modesFolder ""}} {
     if {![dict exists $pads models $model]} {
         ::anvil::fail "model $model is not in config/pads.tcl"
     }
-    set config [dict get $pads models $model]
+    set config [model_entry [dict get $pads models] $model]
     dict set config name $model
     dict set config supplies [dict get $pads supplies]
     if {[dict exists $config drive] || [dict exists $config slew] || [dict exists $config input_buffer]} {
@@ -26,6 +26,19 @@ proc ::anvil::extract::model_config {model {modesFolder ""}} {
         set config [resolve_modes $config $path]
     }
     return $config
+}
+
+# Entry of a model, where a model like another takes that model's entry and changes what it names
+proc ::anvil::extract::model_entry {models model} {
+    set entry [dict get $models $model]
+    if {![dict exists $entry like]} {
+        return $entry
+    }
+    set base [dict get $entry like]
+    if {![dict exists $models $base] || [dict exists $models $base like]} {
+        ::anvil::fail "model $model is like $base, which is no model of config/pads.tcl without a like of its own"
+    }
+    return [dict merge [dict get $models $base] [dict remove $entry like]]
 }
 
 proc ::anvil::extract::pins_of {cell} {
