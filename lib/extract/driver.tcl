@@ -100,7 +100,7 @@ proc ::anvil::extract::vt_job {config corner netlist pins base kind edge fixture
         STEP [time_text $fine] T_END [time_text $stop] MAX_STEP [time_text $tail_step]]]
     set job [::anvil::sim::prepare $base ${kind}_${edge}_$fixture $deck]
     dict set job stop $stop
-    dict set job meta [dict create kind $kind corner [dict get $corner column] edge $edge fixture $fixture \
+    dict set job meta [dict create kind $kind edge $edge fixture $fixture \
         r_fixture [dict get $fixtures $fixture r] v_fixture [fixture_voltage $config $corner $fixture] \
         start $input_start window $window stop $stop]
     return $job
@@ -199,19 +199,21 @@ proc ::anvil::extract::first_jobs {config corners netlist pins base} {
     variable threshold_steps_driver
     set jobs {}
     dict for {name corner} $corners {
+        set own {}
         foreach state {high low disabled} {
-            lappend jobs [iv_job [state_config $config $state] $corner $netlist $pins $base $iv_step_volts_driver iv_$state]
+            lappend own [iv_job [state_config $config $state] $corner $netlist $pins $base $iv_step_volts_driver iv_$state]
         }
-        lappend jobs [ccomp_job [state_config $config disabled] $corner $netlist $pins $base]
+        lappend own [ccomp_job [state_config $config disabled] $corner $netlist $pins $base]
         if {[dict get $config model_type] eq "I/O"} {
-            lappend jobs [threshold_job [state_config $config disabled] $corner $netlist $pins $base $threshold_steps_driver]
+            lappend own [threshold_job [state_config $config disabled] $corner $netlist $pins $base $threshold_steps_driver]
         }
         foreach table [table_names] {
             lassign [split $table _] edge fixture
-            lappend jobs [vt_job $config $corner $netlist $pins $base probe $edge $fixture {} $probe_stop]
+            lappend own [vt_job $config $corner $netlist $pins $base probe $edge $fixture {} $probe_stop]
         }
+        lappend jobs {*}[at_corner $own $name]
     }
-    return [corner_jobs $jobs $corners]
+    return $jobs
 }
 
 # Runs every corner of a driver model, or only those named, and writes its index. Corners not
@@ -282,11 +284,11 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
         dict for {name corner} $corners {
             dict for {table figures} [dict get $probes $name] {
                 lassign [split $table _] edge fixture
-                lappend jobs [vt_job $config $corner $netlist $pins $base \
-                    table $edge $fixture [dict get $figures window] $stop]
+                lappend jobs {*}[at_corner [list [vt_job $config $corner $netlist $pins $base \
+                    table $edge $fixture [dict get $figures window] $stop]] $name]
             }
         }
-        set done [::anvil::sim::run_all [corner_jobs $jobs $corners]]
+        set done [::anvil::sim::run_all $jobs]
         set unsettled {}
         set settling 0.0
         foreach job $done {
@@ -324,11 +326,11 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
                 dict set index $name $runs
                 foreach table [table_names] {
                     lassign [split $table _] edge fixture
-                    lappend jobs [vt_job $config [dict get $all $name] $netlist $pins $base \
-                        probe $edge $fixture {} $probe_stop]
+                    lappend jobs {*}[at_corner [list [vt_job $config [dict get $all $name] $netlist $pins $base \
+                        probe $edge $fixture {} $probe_stop]] $name]
                 }
             }
-            foreach job [::anvil::sim::run_all [corner_jobs $jobs $all]] {
+            foreach job [::anvil::sim::run_all $jobs] {
                 set meta [dict get $job meta]
                 set name [dict get $meta corner]
                 dict set meta folder [relative [dict get $job folder]]
@@ -348,13 +350,9 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
     return $result
 }
 
-# Jobs with the corner's name in their meta, where they carry its IBIS column
-proc ::anvil::extract::corner_jobs {jobs corners} {
-    set names [dict create]
-    dict for {name corner} $corners {
-        dict set names [dict get $corner column] $name
-    }
-    return [lmap job $jobs {dict set job meta corner [dict get $names [dict get $job meta corner]]}]
+# Jobs with the name of their corner in their meta, since runs of every corner share one folder
+proc ::anvil::extract::at_corner {jobs name} {
+    return [lmap job $jobs {dict set job meta corner $name}]
 }
 
 proc ::anvil::extract::relative {path} {

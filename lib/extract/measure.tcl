@@ -116,14 +116,12 @@ proc ::anvil::extract::trip_points {meta} {
     }
     set level [expr {0.5 * ($low + $high)}]
     set top [dict get $meta top]
-    set turn [::anvil::tables::interpolate $times $pad $top]
+    # the pad's direction at a crossing names the ramp, whichever way the run went first
+    set upFirst [expr {[lindex $pad 0] < [::anvil::tables::interpolate $times $pad $top]}]
     set found [dict create]
     foreach crossing [::anvil::tables::crossings $times $output $level] {
         set time [lindex $crossing 0]
-
-        # the pad's direction at the crossing names the ramp, whichever way the run went first
-        set before [expr {[::anvil::tables::interpolate $times $pad 0.0] < $turn}]
-        set half [expr {($time <= $top) == $before ? "rising" : "falling"}]
+        set half [expr {($time <= $top) == $upFirst ? "rising" : "falling"}]
         if {[dict exists $found $half]} {
             ::anvil::fail "[dict get $meta folder]: the receiver output switches more than once on the $half ramp"
         }

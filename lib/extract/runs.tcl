@@ -75,7 +75,7 @@ proc ::anvil::extract::iv_job {config corner netlist pins base {stepVolts ""} {k
         T_END [format %.6g $end] STEP [format %.6g $step] SAVES "i(V_$vcc)"]]
     set job [::anvil::sim::prepare $base $kind $deck]
     dict set job stop [expr {double([format %.6g $end])}]
-    dict set job meta [dict create kind $kind corner [dict get $corner column] up_start [format %.6g $low] up_end [format %.6g $high] down_end [format %.6g $end]]
+    dict set job meta [dict create kind $kind up_start [format %.6g $low] up_end [format %.6g $high] down_end [format %.6g $end]]
     return $job
 }
 
@@ -93,7 +93,7 @@ proc ::anvil::extract::ccomp_job {config corner netlist pins base} {
         T_END $end STEP $ccomp_step]]
     set job [::anvil::sim::prepare $base ccomp $deck]
     dict set job stop $end
-    dict set job meta [dict create kind ccomp corner [dict get $corner column] start $ccomp_start ramp $ccomp_ramp vcc $vcc]
+    dict set job meta [dict create kind ccomp start $ccomp_start ramp $ccomp_ramp vcc $vcc]
     return $job
 }
 
@@ -114,7 +114,7 @@ proc ::anvil::extract::threshold_job {config corner netlist pins base {steps ""}
         STEP [expr {$threshold_ramp_seconds / $steps}] SAVES "v($receiver)"]]
     set job [::anvil::sim::prepare $base threshold $deck]
     dict set job stop $end
-    dict set job meta [dict create kind threshold corner [dict get $corner column] top $threshold_ramp_seconds vcc $vcc receiver v($receiver)]
+    dict set job meta [dict create kind threshold top $threshold_ramp_seconds vcc $vcc receiver v($receiver)]
     return $job
 }
 
@@ -146,9 +146,7 @@ proc ::anvil::extract::extract_input {config base indexPath} {
     set jobs {}
     dict for {name corner} [::anvil::config::corners] {
         foreach kind {iv ccomp threshold} {
-            set job [${kind}_job $config $corner $netlist $pins $base]
-            dict set job meta corner $name
-            lappend jobs $job
+            lappend jobs {*}[at_corner [list [${kind}_job $config $corner $netlist $pins $base]] $name]
         }
     }
     set done [::anvil::sim::run_all $jobs]
@@ -180,6 +178,6 @@ proc ::anvil::extract::dc_job {config corner netlist pins base step} {
         V_LOW $sweep_low V_HIGH $sweep_high V_STEP $step]]
     set job [::anvil::sim::prepare $base dc $deck]
     dict set job stop $sweep_high
-    dict set job meta [dict create kind dc corner [dict get $corner column]]
+    dict set job meta [dict create kind dc]
     return $job
 }
