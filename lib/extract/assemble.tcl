@@ -73,6 +73,19 @@ proc ::anvil::extract::runs_at {index model corner} {
     return [dict get $index corners $corner]
 }
 
+# Trip points of a receiver at every corner from its threshold runs: corner -> {rising falling}
+proc ::anvil::extract::corner_trips {index model corners} {
+    set trips [dict create]
+    dict for {name corner} $corners {
+        set runs [runs_at $index $model $name]
+        if {![dict exists $runs threshold]} {
+            ::anvil::fail "$model has no threshold run at $name"
+        }
+        dict set trips $name [trip_points [dict get $runs threshold]]
+    }
+    return $trips
+}
+
 # One Input model from its runs
 proc ::anvil::extract::input_model {model} {
     set config [model_config $model]
@@ -82,15 +95,14 @@ proc ::anvil::extract::input_model {model} {
     set curves [dict create]
     set vccs [dict create]
     set capacitances [dict create]
-    set trips [dict create]
     dict for {name corner} $corners {
         set runs [runs_at $index $model $name]
         dict set vccs $name [vcc $config $corner]
         set curve [iv_curve [dict get $runs iv]]
         dict set curves $name $curve
         dict set capacitances $name [ccomp [dict get $runs ccomp] {*}$curve]
-        dict set trips $name [trip_points [dict get $runs threshold]]
     }
+    set trips [corner_trips $index $model $corners]
     lassign [input_thresholds $trips] vinl vinh
 
     set temperatures [dict create]

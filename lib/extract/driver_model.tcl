@@ -256,14 +256,7 @@ proc ::anvil::extract::driver_model_from {config index} {
 
     # thresholds of an I/O model from its receiver ramps
     if {[dict get $config model_type] eq "I/O"} {
-        set trips [dict create]
-        dict for {name corner} $corners {
-            set runs [runs_at $index $model $name]
-            if {![dict exists $runs threshold]} {
-                ::anvil::fail "$model has no threshold run at $name"
-            }
-            dict set trips $name [trip_points [dict get $runs threshold]]
-        }
+        set trips [corner_trips $index $model $corners]
         lassign [input_thresholds $trips] vinl vinh
         dict set result vinl $vinl
         dict set result vinh $vinh
