@@ -1,39 +1,47 @@
 # CI time budget
 
-CI must end within 60 minutes on two cores. We ran `.ci/run` on a clean clone of commit b1d0df3
+CI must end within 60 minutes on two cores. We ran `.ci/run` on a clean clone of commit 4963f77
 with an empty HOME and `ANVIL_JOBS=2`, pinned to two cores with `taskset -c 0,1`, so that
 signoff's three corners and the run pool shared those two cores as they would on a two-core
-machine. The other six cores of the machine ran other simulations at the same time. The run
-ended with SIGNOFF PASS after 2352 s.
+machine. The other six cores of the machine ran a `make` of the same models at the same time.
+The run ended with SIGNOFF PASS after 1366 s.
 
 | part | wall time (s) |
 |---|---|
-| `make test`, 403 tests | 327 |
-| netlists of both pads, and `anvil modes` on the gpiov2 pad (one drive-mode run, one slew run) | 294 |
-| xres4v2 extraction, 9 runs | 72 |
-| gpiov2_output extraction: 9 I-V ramps, 3 C_comp ramps, 12 probes, 12 V-t tables, no extension | 889 |
+| `make test`, 467 tests, two suites side by side | 51 |
+| netlists of both pads | 1 |
+| `anvil modes` on the gpiov2 pad: two drive-mode runs, the slew run, the roles run and two trip runs | 121 |
+| xres4v2 extraction, 9 runs | 23 |
+| gpiov2_output extraction: 9 I-V ramps, 3 C_comp ramps, 12 probes, 12 V-t tables, no extension | 200 |
+| gpiov2_3state extraction, every run shared with gpiov2_output | 1 |
+| gpiov2_io extraction: the same runs with the input buffer on, and 3 threshold ramps | 250 |
 | assemble, `anvil check` and the tests of `tests/built/` | about 25 |
-| signoff: the `playback_xres` and `playback_gpio` benches at three corners (its spec check took 732 s) | about 740 |
-| `make plots`: the matplotlib venv and 25 plots | 47 |
-| total | 2352 |
+| signoff's spec check: the `playback_xres` and `playback_gpio` benches at three corners | 397 |
+| signoff's fault check: the `finger_length_doubled` fault on a clean and a patched copy | 271 |
+| `make plots`: the matplotlib venv and 70 plots | 25 |
+| total | 1366 |
 
 The stage times are read from the times at which each stage wrote its files, and add up to the
 total within the few seconds between stages.
 
+## Disabled playback
+
+The `playback_gpio` bench plays gpiov2_3state and gpiov2_io disabled on the three receiver loads,
+six transistor runs and six behavioral runs at each corner. The 18 disabled transistor runs took
+309 s of run time and the 24 driver transistor runs 924 s, while up to six runs shared the two
+cores, so the disabled playback is about a quarter of the spec check. The transistor runs of the
+driver loads are shared by gpiov2_output and gpiov2_3state, whose decks agree.
+
 ## The finger fault
 
-The `finger_length_doubled` fault runs only with `signoff run --release`. With the doubled
-pulldown fingers, the typ falling table into 50 ohm to Vcc still moves 3.27 mV over the last
-10 percent of the shared 312 ns table, so the typ-only build takes its one extension, which
-probes the min and max corners again and runs all twelve tables to 762 ns. On the other six
-cores of this machine that build took 615 s and 34 CPU minutes, and the fault's command 93 s and
-5.4 CPU minutes. On two cores that alone would be about 20 minutes, which would put CI at about
-60 minutes, so CI leaves the fault to a release run. We ran it under signoff from a copy of
-`signoff/anvil.toml` without `release = true` and `--only faults`, on six shared cores. It passed
-(the fault was caught) after 2392 s.
+The fault runs in every signoff run. The patched typ tables outlast the shared 312 ns stop time,
+so its build takes the one extension and runs the tables of every corner again to 762 ns. Before
+commit 4963f77 the fault ran only with `--release`, because an earlier measurement had put its
+build at 34 CPU minutes. That measurement was taken with the six other cores of the machine busy,
+and while the run pool freed a slot only when its oldest run ended, which left cores idle.
 
 ## Against the architecture's budget
 
-The architecture's table counts the drive-mode classification as one minute of CPU. Here it is
-two runs, 68 s for the eight codes and 205 s for the slew control, which flips 13 controls with
-a 221 ns transient each. The slew run was not in the architecture's table.
+The architecture's table counts one minute of CPU for the drive-mode classification and two for
+the input-buffer modes. Here the six runs of `anvil modes` took 212 s of run time in pairs, 121 s
+of wall time. The slew run, 56 s, was not in the architecture's table.
