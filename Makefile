@@ -2,6 +2,7 @@
 
 TCLSH := tclsh
 ANVIL := $(TCLSH) bin/anvil
+STAGE := sh scripts/stage.sh
 CELLS := sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
 MODELS := xres4v2_input gpiov2_output gpiov2_3state gpiov2_io
 FILES := sky130_fd_io.ibs
@@ -14,14 +15,14 @@ PLOTS_PYTHON := $(PLOTS_VENV)/bin/python3
 all: signoff
 
 netlist:
-	for cell in $(CELLS); do $(ANVIL) netlist $$cell || exit 1; done
-	$(ANVIL) modes sky130_fd_io__top_gpiov2
+	for cell in $(CELLS); do $(STAGE) netlist-$$cell $(ANVIL) netlist $$cell || exit 1; done
+	$(STAGE) modes $(ANVIL) modes sky130_fd_io__top_gpiov2
 
 extract: netlist
-	for model in $(MODELS); do $(ANVIL) extract $$model || exit 1; done
+	for model in $(MODELS); do $(STAGE) extract-$$model $(ANVIL) extract $$model || exit 1; done
 
 assemble: extract
-	for file in $(FILES); do $(ANVIL) assemble $$file || exit 1; done
+	for file in $(FILES); do $(STAGE) assemble-$$file $(ANVIL) assemble $$file || exit 1; done
 
 # our own files must give no finding at all, so an empty list is required, not only exit 0
 check: assemble
@@ -37,11 +38,11 @@ check: assemble
 
 # tests that read what make has just built
 built-tests: check
-	$(TCLSH) tests/all.tcl built/fixtures.test built/disabled.test
+	$(STAGE) built-tests $(TCLSH) tests/all.tcl built/fixtures.test built/disabled.test
 
 # signoff exits 0 on OPEN, so its last line is checked here
 signoff: built-tests
-	signoff run signoff/anvil.toml | tee build/signoff.out
+	$(STAGE) signoff signoff run signoff/anvil.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "make: signoff did not pass"; exit 1; }
 	$(ANVIL) signoff-check build/signoff/anvil
 
@@ -53,11 +54,11 @@ $(PLOTS_PYTHON):
 # draws what the last make built; signoff's playback runs are read from where it left them
 plots: $(PLOTS_PYTHON)
 	rm -rf build/plots
-	$(TCLSH) scripts/plot_data.tcl build/ibis/work/sky130_fd_io.ibs build/playback build/plots/data
-	$(PLOTS_PYTHON) scripts/plot.py build/plots/data build/plots
+	$(STAGE) plot-data $(TCLSH) scripts/plot_data.tcl build/ibis/work/sky130_fd_io.ibs build/playback build/plots/data
+	$(STAGE) plots $(PLOTS_PYTHON) scripts/plot.py build/plots/data build/plots
 
 test:
-	$(TCLSH) tests/all.tcl
+	$(STAGE) test $(TCLSH) tests/all.tcl
 
 clean:
 	rm -rf build

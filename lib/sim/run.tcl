@@ -5,6 +5,8 @@
 
 namespace eval ::anvil::sim {
     variable complete_marker "anvil: run complete"
+    variable simulated 0
+    variable simulated_cpu 0.0
     variable error_patterns {
         {(?i)^\s*error\b}
         {(?i)timestep too small}
@@ -17,7 +19,8 @@ namespace eval ::anvil::sim {
     }
 }
 
-# Jobs allowed at once: ANVIL_JOBS, else nproc, a third of it under signoff's corners
+# Jobs allowed at once: ANVIL_JOBS, else the cores this process may use, a third of them under
+# signoff, which runs its three corners side by side
 proc ::anvil::sim::job_limit {} {
     if {[info exists ::env(ANVIL_JOBS)] && $::env(ANVIL_JOBS) ne ""} {
         if {![string is integer -strict $::env(ANVIL_JOBS)] || $::env(ANVIL_JOBS) < 1} {
@@ -25,9 +28,19 @@ proc ::anvil::sim::job_limit {} {
         }
         return $::env(ANVIL_JOBS)
     }
-    set cores [exec nproc]
+    set cores [cores]
     if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} {
         return [expr {max(1, $cores / 3)}]
+    }
+    return $cores
+}
+
+# Cores in the affinity mask. GNU nproc also honours OMP_NUM_THREADS and OMP_THREAD_LIMIT,
+# which signoff sets to 1 for its commands, so both are taken out of its environment.
+proc ::anvil::sim::cores {} {
+    set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    if {![string is integer -strict $cores] || $cores < 1} {
+        ::anvil::fail "nproc gave $cores, not a count of cores"
     }
     return $cores
 }
@@ -94,12 +107,15 @@ proc ::anvil::sim::is_complete {job} {
 
 # The shell stays between the pipe and ngspice, so that the pipe ends when the run ends. With the
 # shell replaced by ngspice, whose output goes to run.log, every pipe ended at once and the pool
-# waited for its runs in the order they started, not in the order they finished.
+# waited for its runs in the order they started, not in the order they finished. The shell's
+# times builtin gives the CPU time of ngspice, its one child.
 proc ::anvil::sim::launch {job} {
     variable running
+    variable started
     set folder [dict get $job folder]
-    set command [list sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"]
-    set channel [open |$command r]
+    set script "cd '$folder' || exit 1; ngspice -b deck.sp > run.log 2>&1; status=\$?; times > times.txt; exit \$status"
+    set channel [open |[list sh -c $script] r]
+    set started($folder) [clock milliseconds]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::anvil::sim::finished $channel $job]
     incr running
@@ -115,12 +131,50 @@ proc ::anvil::sim::finished {channel job} {
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     set problem [check_run $job $status]
+    if {$problem eq ""} {
+        set problem [record_cost $job]
+    }
     if {$problem ne ""} {
         lappend failures "run failed in [dict get $job folder]: $problem"
     } else {
         ::anvil::write_text [file join [dict get $job folder] complete] [dict get $job key]\n
     }
     incr running -1
+}
+
+# CPU seconds of the shell's children from the times builtin's two lines, the shell's own first
+proc ::anvil::sim::children_cpu {text} {
+    set lines [split [string trim $text] \n]
+    set pattern {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$}
+    if {[llength $lines] != 2 || ![regexp $pattern [string trim [lindex $lines 1]] -> userMinutes userSeconds systemMinutes systemSeconds]} {
+        ::anvil::fail "the times builtin gave [list $text], not two lines of user and system time"
+    }
+    return [expr {60 * $userMinutes + $userSeconds + 60 * $systemMinutes + $systemSeconds}]
+}
+
+# Each run keeps its CPU and wall seconds in cost.txt, and every run of the build is listed in
+# build/cost/runs.txt with the command that ran it, which the CI budget sums by stage
+proc ::anvil::sim::record_cost {job} {
+    variable started
+    set folder [dict get $job folder]
+    if {[catch {children_cpu [::anvil::read_text [file join $folder times.txt]]} cpu]} {
+        return $cpu
+    }
+    set wall [expr {([clock milliseconds] - $started($folder)) / 1000.0}]
+    variable simulated
+    variable simulated_cpu
+    incr simulated
+    set simulated_cpu [expr {$simulated_cpu + $cpu}]
+    set cost [format "cpu %.2f wall %.2f" $cpu $wall]
+    ::anvil::write_text [file join $folder cost.txt] $cost\n
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    set line [list [clock seconds] $cpu $wall $corner $folder [list [file tail $::argv0] {*}$::argv]]
+    set log [file join $::anvil::root build cost runs.txt]
+    file mkdir [file dirname $log]
+    set channel [open $log a]
+    puts $channel $line
+    close $channel
+    return ""
 }
 
 # "" for a good run, else what went wrong
@@ -198,4 +252,21 @@ proc ::anvil::sim::column {data name} {
         ::anvil::fail "raw data has no column $name (it has [dict get $data columns])"
     }
     return [dict get $data values $name]
+}
+
+# CPU seconds of this process and of the children it has waited for, from /proc/self/stat
+proc ::anvil::sim::process_cpu {} {
+    set text [::anvil::read_text /proc/self/stat]
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    lassign [lrange $fields 11 14] user system childUser childSystem
+    set ticks [exec getconf CLK_TCK]
+    return [expr {double($user + $system + $childUser + $childSystem) / $ticks}]
+}
+
+# One line of what the process's runs cost, for the logs that the CI budget reads
+proc ::anvil::sim::cost_line {command} {
+    variable simulated
+    variable simulated_cpu
+    return [format "anvil %s: %d ngspice runs, %.1f CPU s in ngspice, %.1f CPU s in all" \
+        $command $simulated $simulated_cpu [process_cpu]]
 }
