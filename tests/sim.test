@@ -156,6 +156,30 @@ test sim-render-unknown {a field that the template does not have is an error} -b
     ::anvil::sim::render ccomp_ramp.sp {NOSUCH x}
 } -returnCodes error -match glob -result {*has no field @NOSUCH@*}
 
+# Pool size of a fresh tclsh pinned to the first two cores, with the environment changed as given
+proc pinned_limit {changes} {
+    set script [file join [scratch_dir sim-cores] limit.tcl]
+    ::anvil::write_text $script "source [list [file join $::anvil::root lib anvil.tcl]]\nputs \[::anvil::sim::job_limit\]\n"
+    set status [catch {exec taskset -c 0,1 env -u ANVIL_JOBS -u SIGNOFF_CORNER {*}$changes [info nameofexecutable] $script 2>@1} output]
+    return [list $status [string trim $output]]
+}
+
+test sim-cores-ignore-openmp {the pool counts the cores of the affinity mask, which OMP_NUM_THREADS does not cut} -body {
+    list [pinned_limit {}] [pinned_limit {OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1}]
+} -result {{0 2} {0 2}}
+
+test sim-cores-under-signoff {under signoff's corners the pool takes a third of the cores, at least one, and outside them all} -body {
+    list [pinned_limit {OMP_NUM_THREADS=1 SIGNOFF_CORNER=typ}] [pinned_limit {OMP_NUM_THREADS=1}]
+} -result {{0 1} {0 2}}
+
+test sim-cores-anvil-jobs {ANVIL_JOBS sets the pool size past the affinity mask and signoff's share} -body {
+    list [pinned_limit {ANVIL_JOBS=3}] [pinned_limit {ANVIL_JOBS=3 SIGNOFF_CORNER=typ}]
+} -result {{0 3} {0 3}}
+
+test sim-cores-anvil-jobs-garbled {a garbled ANVIL_JOBS fails} -body {
+    pinned_limit {ANVIL_JOBS=3x}
+} -match glob -result {1 *ANVIL_JOBS must be a whole number of at least 1*}
+
 test sim-job-limit {ANVIL_JOBS sets the pool size and a bad value is refused} -body {
     set saved [array get ::env]
     set ::env(ANVIL_JOBS) 2

@@ -168,7 +168,7 @@ proc ::anvil::sim::record_cost {job} {
     set cost [format "cpu %.2f wall %.2f" $cpu $wall]
     ::anvil::write_text [file join $folder cost.txt] $cost\n
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
-    set line [list [clock seconds] $cpu $wall $corner $folder [list [file tail $::argv0] {*}$::argv]]
+    set line [list [clock seconds] [format %.2f $cpu] [format %.2f $wall] $corner $folder [list [file tail $::argv0] {*}$::argv]]
     set log [file join $::anvil::root build cost runs.txt]
     file mkdir [file dirname $log]
     set channel [open $log a]
