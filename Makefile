@@ -19,7 +19,7 @@ netlist:
 	$(STAGE) modes $(ANVIL) modes sky130_fd_io__top_gpiov2
 
 extract: netlist
-	for model in $(MODELS); do $(STAGE) extract-$$model $(ANVIL) extract $$model || exit 1; done
+	$(STAGE) extract $(ANVIL) extract $(MODELS)
 
 assemble: extract
 	for file in $(FILES); do $(STAGE) assemble-$$file $(ANVIL) assemble $$file || exit 1; done

@@ -527,8 +527,87 @@ test driver-table-value {a clamp table is read between rows per column, in its l
     lmap {column x} {1 -0.25 3 1.5 2 -3.0 2 5.0} {format %.4f [::anvil::extract::table_value $rows $column $x]}
 } -result {-0.1250 0.2975 -1.2200 0.7350}
 
-# I/O thresholds
 set ::io_config [dict replace $::config name test_io model_type I/O receiver IN]
+
+# A fake launch in place of ngspice: the real pool queues and limits the runs, every run it
+# launches is held until the event loop turns, and the held runs then finish in the order given,
+# each with the formulas' data. The peak of each pool call is how many of its runs ran at once.
+# The launch runs renamed into the pool's namespace, so it names its variables in full.
+proc ::fake::launch {job} {
+    incr ::anvil::sim::running
+    lappend ::fake::held $job
+    lset ::fake::peak end [expr {max([lindex $::fake::peak end], $::anvil::sim::running)}]
+    after 1 ::fake::finish_held
+}
+
+proc ::fake::finish_held {} {
+    variable held
+    variable order
+    set jobs $held
+    set held {}
+    if {$order eq "reverse"} {
+        set jobs [lreverse $jobs]
+    }
+    foreach job $jobs {
+        switch -glob -- [dict get $job meta kind] {
+            iv_* {::fake::iv $job}
+            ccomp {::fake::ccomp $job}
+            threshold {::fake::threshold $job}
+            probe - table {::fake::vt $job}
+        }
+        ::anvil::write_text [file join [dict get $job folder] complete] [dict get $job key]\n
+        incr ::anvil::sim::running -1
+    }
+}
+
+# Runs per pool call and the peak of each, for an Output and an I/O model of two made-up cells
+# extracted together
+proc pool_stage {order} {
+    set ::fake::order $order
+    set ::fake::held {}
+    set ::fake::peak {}
+    set ::fake::calls {}
+    rename ::anvil::sim::launch ::anvil::sim::real_launch
+    rename ::fake::launch ::anvil::sim::launch
+    rename ::anvil::sim::run_all ::anvil::sim::real_run_all
+    proc ::anvil::sim::run_all {jobs} {
+        lappend ::fake::calls [llength [lsort -unique [lmap job $jobs {dict get $job folder}]]]
+        lappend ::fake::peak 0
+        ::anvil::sim::real_run_all $jobs
+    }
+    set saved [array get ::env]
+    set ::env(ANVIL_JOBS) 1000
+    set base [scratch_dir driver-pool-$order]
+    set other anvil_test_driver_other
+    foreach suffix {spice pins} {
+        set text [::anvil::read_text [file join $::anvil::root build netlist $::cell.$suffix]]
+        ::anvil::write_text [file join $::anvil::root build netlist $other.$suffix] [string map [list $::cell $other] $text]
+    }
+    set plans [lmap config [list $::config [dict replace $::io_config cell $other]] {
+        ::anvil::extract::driver_plan $config $base [file join $base [dict get $config name].tcl]
+    }]
+    set status [catch {::anvil::extract::extract_plans {} $plans} result]
+    array unset ::env
+    array set ::env $saved
+    rename ::anvil::sim::run_all {}
+    rename ::anvil::sim::real_run_all ::anvil::sim::run_all
+    rename ::anvil::sim::launch ::fake::launch
+    rename ::anvil::sim::real_launch ::anvil::sim::launch
+    if {$status} {
+        return $result
+    }
+    return [list $::fake::calls $::fake::peak $result]
+}
+
+# Per corner the Output model has 3 I-V ramps, C_comp and 4 probes, and the I/O model the same
+# and a threshold ramp, 51 first runs in all; then 12 tables each
+test driver-pool-stage-at-once {two models hand every first run to the pool at once, then every table, and the finishing order changes nothing} -body {
+    lassign [pool_stage forward] calls peaks forward
+    lassign [pool_stage reverse] reverseCalls reversePeaks reverse
+    list $calls $peaks $reverseCalls $reversePeaks [expr {[string map {driver-pool-forward driver-pool-reverse} $forward] eq $reverse}]
+} -result {{51 24} {51 24} {51 24} {51 24} 1}
+
+# I/O thresholds
 
 proc io_model {} {
     set index [fake_extract [scratch_dir driver-io] {} $::io_config]
@@ -619,6 +698,8 @@ test driver-selector-words {a selector row names the Model_type, the drive and s
         [::anvil::extract::selector_words [dict create model_type I/O drive {pullup strong pulldown strong} slew slow receiver IN]]
 } -result {{3-state, drive strong up and weak down, slew fast} {I/O, drive strong up and strong down, slew slow, input buffer on}}
 
-file delete [file join $::anvil::root build netlist $::cell.spice] [file join $::anvil::root build netlist $::cell.pins]
+foreach name [list $::cell anvil_test_driver_other] {
+    file delete [file join $::anvil::root build netlist $name.spice] [file join $::anvil::root build netlist $name.pins]
+}
 
 cleanupTests

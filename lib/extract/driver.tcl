@@ -216,16 +216,10 @@ proc ::anvil::extract::first_jobs {config corners netlist pins base} {
     return $jobs
 }
 
-# Runs every corner of a driver model, or only those named, and writes its index. Corners not
-# named are taken from the existing index with its stop time. Should a named corner's tables
-# not settle by then, the one extension probes and runs every corner's tables again.
-proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
-    variable probe_stop
-    variable settle_band
-    variable stop_quantum
+# Plan of a driver model's extraction: every corner, or only those named, with the other corners
+# and the shared stop time taken from the model's index
+proc ::anvil::extract::driver_plan {config base indexPath {only {}}} {
     set cell [dict get $config cell]
-    set pins [pins_of $cell]
-    set netlist [netlist_copy $cell]
     set corners [::anvil::config::corners]
     set kept [dict create]
     set stop ""
@@ -248,10 +242,14 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
         }
         set corners [dict filter $corners script {name corner} {expr {$name in $only}}]
     }
+    return [dict create config $config base $base index_path $indexPath pins [pins_of $cell] \
+        netlist [netlist_copy $cell] corners $corners kept $kept stop $stop \
+        index [dict create] probes [dict create] unsettled {} settling 0.0]
+}
 
-    set done [::anvil::sim::run_all [first_jobs $config $corners $netlist $pins $base]]
-    set index [dict create]
-    set probes [dict create]
+# Index entries and probe figures from the first runs, and the shared stop time from the
+# probes' tails unless the index gave it
+proc ::anvil::extract::take_first_runs {plan done} {
     foreach job $done {
         set meta [dict get $job meta]
         set name [dict get $meta corner]
@@ -259,95 +257,110 @@ proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
         set kind [dict get $meta kind]
         if {$kind eq "probe"} {
             set table [dict get $meta edge]_[dict get $meta fixture]
-            dict set probes $name $table [probe_figures $meta]
-            dict set index $name probe_$table $meta
+            dict set plan probes $name $table [probe_figures $meta]
+            dict set plan index $name probe_$table $meta
         } else {
-            dict set index $name $kind $meta
+            dict set plan index $name $kind $meta
         }
     }
-
-    # shared stop time from the probes' tails
-    if {$stop eq ""} {
+    if {[dict get $plan stop] eq ""} {
         set settling 0.0
-        dict for {name tables} $probes {
+        dict for {name tables} [dict get $plan probes] {
             dict for {table figures} $tables {
                 set settling [expr {max($settling, [dict get $figures settling])}]
             }
         }
-        set stop [stop_time $settling]
+        dict set plan stop [stop_time $settling]
     }
+    return $plan
+}
 
-    # tables, with at most one extension of the shared stop time
+proc ::anvil::extract::table_jobs {plan} {
+    set jobs {}
+    dict for {name corner} [dict get $plan corners] {
+        dict for {table figures} [dict get $plan probes $name] {
+            lassign [split $table _] edge fixture
+            lappend jobs {*}[at_corner [list [vt_job [dict get $plan config] $corner [dict get $plan netlist] \
+                [dict get $plan pins] [dict get $plan base] table $edge $fixture [dict get $figures window] \
+                [dict get $plan stop]]] $name]
+        }
+    }
+    return $jobs
+}
+
+# Index entries of the tables, and those whose last 10 percent moves more than the band
+proc ::anvil::extract::take_tables {plan done} {
+    variable settle_band
+    set unsettled {}
+    set settling 0.0
+    foreach job $done {
+        set meta [dict get $job meta]
+        set name [dict get $meta corner]
+        dict set meta folder [relative [dict get $job folder]]
+        set table [dict get $meta edge]_[dict get $meta fixture]
+        lassign [vt_wave $meta] times volts
+        set error [settle_error $times $volts]
+        dict set meta edge_time [dict get $plan probes $name $table edge]
+        dict set meta settle_error $error
+        dict set plan index $name vt_$table $meta
+        if {$error > $settle_band} {
+            lappend unsettled "[dict get $meta folder] moves [format %.2f [expr {$error * 1e3}]] mV over its last 10 percent"
+            if {[catch {settling_estimate $times $volts} estimate]} {
+                ::anvil::fail "[dict get $meta folder]: $estimate"
+            }
+            set settling [expr {max($settling, $estimate)}]
+        }
+    }
+    dict set plan unsettled $unsettled
+    dict set plan settling $settling
+    return $plan
+}
+
+# An extension of a partial extraction probes the corners taken from the index again on the
+# current netlist, whose tails there are not known, and runs their tables at the new stop time
+# too. Their I-V and C_comp runs stay those of the index.
+proc ::anvil::extract::kept_probe_jobs {plan} {
+    variable probe_stop
     set all [::anvil::config::corners]
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set jobs {}
-        dict for {name corner} $corners {
-            dict for {table figures} [dict get $probes $name] {
-                lassign [split $table _] edge fixture
-                lappend jobs {*}[at_corner [list [vt_job $config $corner $netlist $pins $base \
-                    table $edge $fixture [dict get $figures window] $stop]] $name]
-            }
+    set jobs {}
+    dict for {name runs} [dict get $plan kept] {
+        foreach table [table_names] {
+            lassign [split $table _] edge fixture
+            lappend jobs {*}[at_corner [list [vt_job [dict get $plan config] [dict get $all $name] \
+                [dict get $plan netlist] [dict get $plan pins] [dict get $plan base] \
+                probe $edge $fixture {} $probe_stop]] $name]
         }
-        set done [::anvil::sim::run_all $jobs]
-        set unsettled {}
-        set settling 0.0
-        foreach job $done {
-            set meta [dict get $job meta]
-            set name [dict get $meta corner]
-            dict set meta folder [relative [dict get $job folder]]
-            set table [dict get $meta edge]_[dict get $meta fixture]
-            lassign [vt_wave $meta] times volts
-            set error [settle_error $times $volts]
-            dict set meta edge_time [dict get $probes $name $table edge]
-            dict set meta settle_error $error
-            dict set index $name vt_$table $meta
-            if {$error > $settle_band} {
-                lappend unsettled "[dict get $meta folder] moves [format %.2f [expr {$error * 1e3}]] mV over its last 10 percent"
-                if {[catch {settling_estimate $times $volts} estimate]} {
-                    ::anvil::fail "[dict get $meta folder]: $estimate"
-                }
-                set settling [expr {max($settling, $estimate)}]
-            }
-        }
-        if {[llength $unsettled] == 0} {
-            break
-        }
-        if {$pass == 1} {
-            ::anvil::fail "V-t tables not settled after their one extension:\n[join $unsettled \n]"
-        }
-
-        # An extension of a partial extraction probes the corners taken from the index again on
-        # the current netlist, whose tails there are not known, and runs their tables at the
-        # new stop time too. Their I-V and C_comp runs stay those of the index.
-        if {[dict size $kept] > 0} {
-            set jobs {}
-            dict for {name runs} $kept {
-                dict set corners $name [dict get $all $name]
-                dict set index $name $runs
-                foreach table [table_names] {
-                    lassign [split $table _] edge fixture
-                    lappend jobs {*}[at_corner [list [vt_job $config [dict get $all $name] $netlist $pins $base \
-                        probe $edge $fixture {} $probe_stop]] $name]
-                }
-            }
-            foreach job [::anvil::sim::run_all $jobs] {
-                set meta [dict get $job meta]
-                set name [dict get $meta corner]
-                dict set meta folder [relative [dict get $job folder]]
-                set table [dict get $meta edge]_[dict get $meta fixture]
-                set figures [probe_figures $meta]
-                dict set probes $name $table $figures
-                dict set index $name probe_$table $meta
-                set settling [expr {max($settling, [dict get $figures settling])}]
-            }
-            set kept [dict create]
-        }
-        set stop [expr {max([stop_time $settling], $stop + $stop_quantum)}]
     }
+    return $jobs
+}
 
-    set result [dict create vt_stop $stop corners [dict merge $kept $index]]
-    ::anvil::write_text $indexPath $result\n
-    return $result
+# The one extension: every corner's tables again at a stop time past the tails still moving
+proc ::anvil::extract::extend {plan probesDone} {
+    variable stop_quantum
+    set all [::anvil::config::corners]
+    set settling [dict get $plan settling]
+    dict for {name runs} [dict get $plan kept] {
+        dict set plan corners $name [dict get $all $name]
+        dict set plan index $name $runs
+    }
+    foreach job $probesDone {
+        set meta [dict get $job meta]
+        set name [dict get $meta corner]
+        dict set meta folder [relative [dict get $job folder]]
+        set table [dict get $meta edge]_[dict get $meta fixture]
+        set figures [probe_figures $meta]
+        dict set plan probes $name $table $figures
+        dict set plan index $name probe_$table $meta
+        set settling [expr {max($settling, [dict get $figures settling])}]
+    }
+    dict set plan kept [dict create]
+    dict set plan stop [expr {max([stop_time $settling], [dict get $plan stop] + $stop_quantum)}]
+    return $plan
+}
+
+# One driver model on its own, as the tests run it
+proc ::anvil::extract::extract_driver {config base indexPath {only {}}} {
+    return [lindex [extract_plans {} [list [driver_plan $config $base $indexPath $only]]] 0]
 }
 
 # Jobs with the name of their corner in their meta, since runs of every corner share one folder

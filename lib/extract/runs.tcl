@@ -118,28 +118,116 @@ proc ::anvil::extract::threshold_job {config corner netlist pins base {steps ""}
     return $job
 }
 
-# Runs every corner of a model, or only the corners named, and writes its index
-proc ::anvil::extract::extract {model {only {}}} {
-    set config [model_config $model]
+# Runs every corner of the models, or only the corners named, and writes each model's index.
+# The models go to the pool together: first every I-V, C_comp, threshold and probe run of all
+# of them, then every table, which waits for its probe's edge and the shared stop time.
+proc ::anvil::extract::extract {models {only {}}} {
     set base [runs_base]
-    set indexPath [index_path $model]
-    switch -- [dict get $config model_type] {
-        Input {
-            if {[llength $only] > 0} {
-                ::anvil::fail "$model: a partial extraction is built for driver models only"
+    set inputs {}
+    set drivers {}
+    foreach model $models {
+        set config [model_config $model]
+        switch -- [dict get $config model_type] {
+            Input {
+                if {[llength $only] > 0} {
+                    ::anvil::fail "$model: a partial extraction is built for driver models only"
+                }
+                lappend inputs [input_plan $config $base [index_path $model]]
             }
-            return [extract_input $config $base $indexPath]
-        }
-        Output - 3-state - I/O {
-            return [extract_driver $config $base $indexPath $only]
-        }
-        default {
-            ::anvil::fail "model $model: extracting [dict get $config model_type] models is not built yet"
+            Output - 3-state - I/O {
+                lappend drivers [driver_plan $config $base [index_path $model] $only]
+            }
+            default {
+                ::anvil::fail "model $model: extracting [dict get $config model_type] models is not built yet"
+            }
         }
     }
+    return [extract_plans $inputs $drivers]
 }
 
-proc ::anvil::extract::extract_input {config base indexPath} {
+# Jobs of several plans in one call of the pool, handed back per plan in the same order
+proc ::anvil::extract::run_together {groups} {
+    set jobs {}
+    foreach group $groups {
+        lappend jobs {*}$group
+    }
+    set done [::anvil::sim::run_all $jobs]
+    set result {}
+    set first 0
+    foreach group $groups {
+        set last [expr {$first + [llength $group] - 1}]
+        lappend result [lrange $done $first $last]
+        set first [expr {$last + 1}]
+    }
+    return $result
+}
+
+# Every plan's first runs at once, then the tables of the driver models, each extended at most
+# once; returns the indexes in the order of the plans, inputs first
+proc ::anvil::extract::extract_plans {inputs drivers} {
+    set groups {}
+    foreach plan $inputs {
+        lappend groups [dict get $plan jobs]
+    }
+    foreach plan $drivers {
+        lappend groups [first_jobs [dict get $plan config] [dict get $plan corners] \
+            [dict get $plan netlist] [dict get $plan pins] [dict get $plan base]]
+    }
+    set done [run_together $groups]
+    set results {}
+    foreach plan $inputs {
+        set done [lassign $done own]
+        lappend results [input_index $plan $own]
+    }
+    set plans {}
+    foreach plan $drivers {
+        set done [lassign $done own]
+        lappend plans [take_first_runs $plan $own]
+    }
+
+    # tables wait for the probes; an unsettled plan runs its tables once more at a later stop
+    set active {}
+    for {set k 0} {$k < [llength $plans]} {incr k} {
+        lappend active $k
+    }
+    for {set pass 0} {$pass < 2 && [llength $active] > 0} {incr pass} {
+        set groups [lmap k $active {table_jobs [lindex $plans $k]}]
+        set unsettled {}
+        foreach k $active own [run_together $groups] {
+            set plan [take_tables [lindex $plans $k] $own]
+            lset plans $k $plan
+            if {[llength [dict get $plan unsettled]] > 0} {
+                lappend unsettled $k
+            }
+        }
+        if {[llength $unsettled] > 0 && $pass == 1} {
+            set lines {}
+            foreach k $unsettled {
+                lappend lines {*}[dict get [lindex $plans $k] unsettled]
+            }
+            ::anvil::fail "V-t tables not settled after their one extension:\n[join $lines \n]"
+        }
+
+        # corners kept from an index are probed again on the current netlist before the extension
+        if {[llength $unsettled] > 0} {
+            set groups [lmap k $unsettled {kept_probe_jobs [lindex $plans $k]}]
+            foreach k $unsettled own [run_together $groups] {
+                lset plans $k [extend [lindex $plans $k] $own]
+            }
+        }
+        set active $unsettled
+    }
+
+    foreach plan $plans {
+        set result [dict create vt_stop [dict get $plan stop] corners [dict merge [dict get $plan kept] [dict get $plan index]]]
+        ::anvil::write_text [dict get $plan index_path] $result\n
+        lappend results $result
+    }
+    return $results
+}
+
+# An Input model's runs: I-V, C_comp and thresholds at every corner
+proc ::anvil::extract::input_plan {config base indexPath} {
     set cell [dict get $config cell]
     set pins [pins_of $cell]
     set netlist [netlist_copy $cell]
@@ -149,8 +237,10 @@ proc ::anvil::extract::extract_input {config base indexPath} {
             lappend jobs {*}[at_corner [list [${kind}_job $config $corner $netlist $pins $base]] $name]
         }
     }
-    set done [::anvil::sim::run_all $jobs]
+    return [dict create jobs $jobs index_path $indexPath]
+}
 
+proc ::anvil::extract::input_index {plan done} {
     set index {}
     foreach job $done {
         set meta [dict get $job meta]
@@ -159,7 +249,7 @@ proc ::anvil::extract::extract_input {config base indexPath} {
         dict set index $corner [dict get $meta kind] $meta
     }
     set result [dict create corners $index]
-    ::anvil::write_text $indexPath $result\n
+    ::anvil::write_text [dict get $plan index_path] $result\n
     return $result
 }
 
