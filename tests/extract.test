@@ -171,7 +171,8 @@ test extract-ramp-against-dc {the typ I-V ramp of xres4v2 agrees with a dc sweep
     set config [::anvil::extract::model_config xres4v2_input]
     set pins [::anvil::extract::pins_of sky130_fd_io__top_xres4v2]
     set netlist [::anvil::extract::netlist_copy sky130_fd_io__top_xres4v2]
-    set base [scratch_dir extract-runs]
+    # the build's own runs folder, so that make finds the ramp, threshold and C_comp runs done
+    set base [::anvil::extract::runs_base]
     set jobs [list [::anvil::extract::iv_job $config $corner $netlist $pins $base] \
         [::anvil::extract::dc_job $config $corner $netlist $pins $base 0.1] \
         [::anvil::extract::threshold_job $config $corner $netlist $pins $base] \
