@@ -238,3 +238,50 @@ Findings of the reading of the work items
      - tests ``modes-trips-small-cell``, ``modes-roles-small-cell`` and the other ``modes-roles-*``,
        ``modes-file-*`` and ``modes-resolve-*`` tests on a small cell whose trip points are known; the
        mode table in ``reports/netlist/sky130_fd_io__top_gpiov2.md``
+
+Findings of the reading of the third review's changes
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - A waveform that dwells at Vmeas reads a first crossing 170 ps from its model's, so the
+       crossing ratio of gpiov2_output at min on 33 ohm falling is 1.86 for two waveforms 0.1 mV
+       apart, and a last-passage rule moves by a whole ring period on a touch.
+     - high
+     - A passage counts only across a band of 1 mV around Vmeas, the crossing time is the last
+       time at Vmeas before the waveform leaves the band for good, and both the first and the last
+       passage are compared.
+     - pending ``playback:crossing_band``
+   * - 23
+     - Sharing a single-passage crossing with the QA rule eases it, so a ring-back across Vmeas
+       goes unseen.
+     - high
+     - The Vmeas-crossing rule counts band passages, and more than one in the edge's direction,
+       or any against it, is a finding.
+     - pending ``qa:vmeas_crossing``
+   * - 24
+     - A budget kept in CPU minutes cannot see idle cores. The one-process pool under signoff left
+       every stage's CPU unchanged and still ran past 60 minutes.
+     - high
+     - The budget is the wall time of CI on two cores with the default pool, projected to the
+       slowest host by the reference runs, beside the CPU of each stage. Work is cut until it
+       fits, and an unmet budget stands in the pending list with its projection.
+     - tests ``sim-cores-ignore-openmp``, ``sim-cores-under-signoff``, ``sim-cores-anvil-jobs``
+       and ``driver-pool-stage-at-once``; ``reports/ci_budget.md`` from a pinned two-core run
+       with the default pool
+   * - 25
+     - The six-fixture self-fit passes a weak driver trivially and cannot run on an open-drain
+       driver, whose Ku is not solvable.
+     - medium
+     - The self-fit error is judged relative to each fixture's swing, with fixture resistances
+       scaled to the driver's measured resistance, and only the coefficients the model type has
+       are solved.
+     - pending ``screen:self_fit``
