@@ -7,6 +7,11 @@ CELLS := sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
 MODELS := xres4v2_input gpiov2_output gpiov2_3state gpiov2_io
 FILES := sky130_fd_io.ibs
 
+# Signoff runs as many commands at once as -j gives. Each corner's pool takes a third of the
+# cores, which holds only while the three corners run side by side, so -j is at least 3: with 2,
+# the third corner would wait for the first while a core stood idle.
+SIGNOFF_CORES := $(shell cores=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); echo $$(( cores < 3 ? 3 : cores )))
+
 PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python3
 
@@ -42,7 +47,7 @@ built-tests: check
 
 # signoff exits 0 on OPEN, so its last line is checked here
 signoff: built-tests
-	$(STAGE) signoff signoff run signoff/anvil.toml | tee build/signoff.out
+	$(STAGE) signoff signoff run signoff/anvil.toml -j $(SIGNOFF_CORES) | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "make: signoff did not pass"; exit 1; }
 	$(ANVIL) signoff-check build/signoff/anvil
 

@@ -13,9 +13,12 @@ namespace eval ::anvil::extract {
     variable iv_step_volts 0.01
     variable iv_step_volts_driver 0.02
 
-    # C_comp ramp: 1 ns from 0 to Vcc after 2 ns at 0 V, 5 ps steps
-    variable ccomp_start 2e-9
+    # C_comp ramp: 1 ns from 0 to Vcc after 0.1 ns at 0 V, 5 ps steps, and 0.1 ns at the top. The
+    # operating point holds the pad still at 0 V, so the 2 ns that the ramp once waited and the
+    # 1 ns after it changed C_comp of gpiov2_output by 2e-10 of its value, at twice the cost.
+    variable ccomp_start 0.1e-9
     variable ccomp_ramp 1e-9
+    variable ccomp_tail 0.1e-9
     variable ccomp_step 5e-12
 
     # threshold ramp: 400 us per direction keeps the xres4v2 glitch filter's lag near 1 mV. The
@@ -83,8 +86,9 @@ proc ::anvil::extract::ccomp_job {config corner netlist pins base} {
     variable ccomp_start
     variable ccomp_ramp
     variable ccomp_step
+    variable ccomp_tail
     set vcc [vcc $config $corner]
-    set end [expr {$ccomp_start + 2 * $ccomp_ramp}]
+    set end [expr {$ccomp_start + $ccomp_ramp + $ccomp_tail}]
     set deck [::anvil::sim::render ccomp_ramp.sp [dict create \
         TITLE [deck_title $config $corner C_comp] \
         HEADER [::anvil::sim::corner_header $corner] NETLIST $netlist \

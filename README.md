@@ -30,9 +30,11 @@ The project needs these tools on the machine:
 Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that everything
 that failed stands on the pending list, and no release is cut while `signoff/pending` holds a row.
 
-`ANVIL_JOBS` sets how many ngspice runs go at once. It defaults to the number of cores, and to a
-third of it inside signoff, which runs the three corners side by side. `make test` runs as many
-test suites side by side and prints the output of each whole, in name order.
+`ANVIL_JOBS` sets how many ngspice runs go at once. It defaults to the number of cores in the
+process's affinity mask, and to a third of it inside signoff, which runs the three corners side by
+side. The OpenMP variables do not change it, although signoff sets `OMP_NUM_THREADS=1` for the
+commands it runs. `make test` runs as many test suites side by side and prints the output of each
+whole, in name order.
 
 ## Stages
 
@@ -40,7 +42,7 @@ test suites side by side and prints the output of each whole, in name order.
 |---|---|
 | `bin/anvil netlist CELL` | `build/netlist/CELL.spice`, `CELL.pins`, `reports/netlist/CELL.md` |
 | `bin/anvil modes CELL` | `build/netlist/CELL.modes`, the functions of the found ports in `build/netlist/CELL.pins`, and the drive-mode, slew-control and input-buffer sections of `reports/netlist/CELL.md` |
-| `bin/anvil extract MODEL ?--corner NAME?` | runs in `build/runs/KIND-KEY/` and the model's index of them in `build/index/MODEL.tcl`; `--corner` re-extracts one corner of a driver model and keeps the others and the shared V-t stop time from the index |
+| `bin/anvil extract MODEL... ?--corner NAME?` | runs in `build/runs/KIND-KEY/` and each model's index of them in `build/index/MODEL.tcl`; the models' runs go to the pool together; `--corner` re-extracts one corner of a driver model and keeps the others and the shared V-t stop time from the index |
 | `bin/anvil assemble FILE` | `build/ibis/work/FILE`, `build/ibis/FILE` and `reports/ibis/FILE.md` |
 | `bin/anvil check ?--json? FILE...` | the findings on any IBIS file, one a line (`doc/check.md`); `make` keeps them in `build/check/` |
 | `bin/anvil playback FILE MODEL ?--corner NAME? ?--fixtures? ?--judge?` | the playback figures, `build/playback/CELL/CORNER.md` and `.runs`; `--fixtures` plays a driver on its own two 50 ohm fixtures, and `--judge` exits 1 with a line for each model and corner past a bound |
