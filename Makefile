@@ -41,15 +41,16 @@ check: assemble
 		done; \
 	done
 
-# tests that read what make has just built
+# tests that read what make has just built; the disabled playback's test reads signoff's runs
 built-tests: check
-	$(STAGE) built-tests $(TCLSH) tests/all.tcl built/fixtures.test built/disabled.test
+	$(STAGE) built-tests $(TCLSH) tests/all.tcl built/fixtures.test
 
 # signoff exits 0 on OPEN, so its last line is checked here
 signoff: built-tests
 	$(STAGE) signoff signoff run signoff/anvil.toml -j $(SIGNOFF_CORES) | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "make: signoff did not pass"; exit 1; }
 	$(ANVIL) signoff-check build/signoff/anvil
+	$(STAGE) built-tests $(TCLSH) tests/all.tcl built/disabled.test
 
 # matplotlib goes into a venv under build/, because CI runs with an empty HOME
 $(PLOTS_PYTHON):

@@ -49,7 +49,8 @@ whole, in name order.
 | `bin/anvil signoff-check build/signoff/anvil` | nothing; fails when the pending list disagrees with signoff's run |
 
 Inside signoff the benches write `reports/playback/CELL/CORNER.md`. `make` runs the tests of
-`tests/built/` on the files it has just built, before signoff, and `make plots` draws the I-V
+`tests/built/` on the files it has just built, the fixture test before signoff and the disabled
+playback's test after it, since that test takes up signoff's typ runs. `make plots` draws the I-V
 tables, the V-t tables and every playback pair into `build/plots/` with matplotlib, which it
 installs from PyPI into `build/plots-venv`.
 
