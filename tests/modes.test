@@ -91,7 +91,7 @@ test modes-probe-sets-bit {probe settings that set a drive-mode bit are an error
 test modes-probe-unset {a control without a probe setting cannot be flipped and is an error} -body {
     set config $smallConfig
     dict set config controls {OE_N 0 SLOW 0}
-    ::anvil::extract::slew_job $config $typ "" $smallNetlist $smallPins [scratch_dir modes-probe] 110
+    ::anvil::extract::slew_jobs $config $typ "" $smallNetlist $smallPins [scratch_dir modes-probe] 110
 } -returnCodes error -result {config/pads.tcl: the probe settings of modes_cell do not set SPARE, so its flip is not known}
 
 # classes
@@ -200,14 +200,16 @@ test modes-slew-none {without SLOW among the controls none qualifies, and each p
   CORE_EN *the rising edge takes 1.00 times as long}
 
 test modes-slew-rerun {a second run with the same deck is answered from its folder} -body {
-    set job [::anvil::extract::slew_job $smallConfig $typ "" $smallNetlist $smallPins $runBase 110]
-    ::anvil::sim::run_all [list $job]
-    ::anvil::write_text [file join [dict get $job folder] marker] kept\n
-    ::anvil::sim::run_all [list $job]
-    file exists [file join [dict get $job folder] marker]
-} -result 1
+    set jobs [::anvil::extract::slew_jobs $smallConfig $typ "" $smallNetlist $smallPins $runBase 110]
+    ::anvil::sim::run_all $jobs
+    foreach job $jobs {
+        ::anvil::write_text [file join [dict get $job folder] marker] kept\n
+    }
+    ::anvil::sim::run_all $jobs
+    lmap job $jobs {file exists [file join [dict get $job folder] marker]}
+} -result {1 1 1 1}
 
-# the slew finding on written waveforms
+# the slew finding on written waveforms, one run holding every case
 proc slew_folder {name cases} {
     set folder [scratch_dir modes-slew-$name]
     set items [dict create probe [dict create rise data.txt fall probe_fall.txt]]
@@ -216,7 +218,7 @@ proc slew_folder {name cases} {
     dict for {port times} $cases {
         dict set items $port [slew_case $folder $port {*}$times]
     }
-    return [dict create folder $folder meta [dict create flip 1e-9 edge 21e-9 end 121e-9 cases $items]]
+    return [list [dict create folder $folder meta [dict create flip 1e-9 edge 21e-9 end 121e-9 cases $items]]]
 }
 
 test modes-slew-two {two controls that both slow the edges are an error naming both} -body {
@@ -237,7 +239,7 @@ test modes-slew-fall-past {a falling edge 1.49 times as long does not qualify} -
 
 test modes-slew-missing-file {a slew run without one of its case files is an error naming it} -body {
     set run [slew_folder missing {SLOWER {2e-9 4e-9}}]
-    file delete [file join [dict get $run folder] fall_SLOWER.txt]
+    file delete [file join [dict get [lindex $run 0] folder] fall_SLOWER.txt]
     ::anvil::extract::find_slew $run
 } -returnCodes error -match glob -result {*modes-slew-missing/fall_SLOWER.txt is missing}
 
@@ -317,19 +319,76 @@ test modes-roles-no-mode {a cell without mode controls among its controls is an 
 test modes-roles-receiver-off {probe settings that leave the input buffer off are an error} -body {
     set config $smallConfig
     dict set config controls INP_DIS 1
-    set job [::anvil::extract::roles_job $config $typ "" $smallNetlist $smallPins $runBase 110]
-    ::anvil::extract::find_roles [lindex [::anvil::sim::run_all [list $job]] 0]
+    set jobs [::anvil::extract::roles_jobs $config $typ "" $smallNetlist $smallPins $runBase 110]
+    ::anvil::extract::find_roles [::anvil::sim::run_all $jobs]
 } -returnCodes error -match glob -result {*: the receiver does not follow the pad under the probe settings (IN swings 0.0000 V), so config/pads.tcl must turn its input buffer on}
 
 test modes-roles-no-receiver {probe settings without a receiver are an error} -body {
-    ::anvil::extract::roles_job [dict remove $smallConfig receiver] $typ "" $smallNetlist $smallPins $runBase 110
+    ::anvil::extract::roles_jobs [dict remove $smallConfig receiver] $typ "" $smallNetlist $smallPins $runBase 110
 } -returnCodes error -result {config/pads.tcl: the probe settings of modes_cell name no receiver}
 
 test modes-roles-receiver-not-output {a receiver that is no output of the pins file is an error} -body {
     set config $smallConfig
     dict set config receiver SPARE
-    ::anvil::extract::roles_job $config $typ "" $smallNetlist $smallPins $runBase 110
+    ::anvil::extract::roles_jobs $config $typ "" $smallNetlist $smallPins $runBase 110
 } -returnCodes error -result {receiver SPARE of modes_cell is not an output in its pins file}
+
+# the runs shared out
+test modes-share-out {items are shared out in order over the parts asked for, one apart in length at most, none empty} -body {
+    list [::anvil::extract::share_out {a b c d e f g h i} 4] [::anvil::extract::share_out {a b c d e f g h} 4] \
+        [::anvil::extract::share_out {a b} 4] [::anvil::extract::share_out {a b c} 1]
+} -result {{{a b} {c d} {e f} {g h i}} {{a b} {c d} {e f} {g h}} {a b} {{a b c}}}
+
+# The small cell with its slew, roles and trip runs each shared out over the given number of runs
+proc shared_modes {parts} {
+    set names {slew_runs roles_runs trip_runs}
+    set saved [lmap name $names {set ::anvil::extract::$name}]
+    foreach name $names {
+        set ::anvil::extract::$name $parts
+    }
+    try {
+        return [small_modes]
+    } finally {
+        foreach name $names value $saved {
+            set ::anvil::extract::$name $value
+        }
+    }
+}
+
+proc run_counts {modes} {
+    set runs [dict get $modes runs]
+    return [list [llength [dict get $runs modes_slew]] [llength [dict get $runs modes_roles]] \
+        [dict map {vddio folders} [dict get $runs modes_trips] {llength $folders}]]
+}
+
+# 9 slew and 9 roles cases and 4 modes: over 3 runs the modes go 1, 1 and 2, over 4 runs the cases
+# go 2, 2, 2 and 3
+test modes-shared-same-figures {the small cell gives the same figures, to the last digit, in one run of each kind as shared out over 3 and over 4 runs} -body {
+    set whole [shared_modes 1]
+    set result [list [run_counts $whole]]
+    foreach parts {3 4} {
+        set shared [shared_modes $parts]
+        lappend result [run_counts $shared] [string equal [dict remove $whole runs] [dict remove $shared runs]]
+    }
+    set result
+} -result {{1 1 {3.0 1 3.6 1}} {3 3 {3.0 3 3.6 3}} 1 {4 4 {3.0 4 3.6 4}} 1}
+
+test modes-pool-phases {each phase hands all of its runs to the pool in one call, the drive runs, then the slew and roles runs, then the trip runs} -setup {
+    rename ::anvil::sim::run_all ::anvil::sim::run_all_recorded
+    set ::poolCalls {}
+    proc ::anvil::sim::run_all {jobs} {
+        lappend ::poolCalls [lmap job $jobs {dict get $job name}]
+        return [::anvil::sim::run_all_recorded $jobs]
+    }
+} -body {
+    small_modes
+    join $::poolCalls \n
+} -cleanup {
+    rename ::anvil::sim::run_all {}
+    rename ::anvil::sim::run_all_recorded ::anvil::sim::run_all
+} -result {drive-0 drive-1
+slew-0 slew-1 slew-2 slew-3 roles-0 roles-1 roles-2 roles-3
+trips-3.0-0 trips-3.0-1 trips-3.0-2 trips-3.0-3 trips-3.6-0 trips-3.6-1 trips-3.6-2 trips-3.6-3}
 
 # the roles on written ramps: the pad from 0 to 3.3 V and back over 2 us, 1 mV a sample, so that an
 # output that steps at a sample is read half a sample, 0.5 mV, before it
@@ -366,7 +425,8 @@ proc write_ramp {path rows} {
 set rampMeta [dict create flip_at 0.0 start 0.0 top 1e-6 end 2e-6 vcc 3.3 receiver IN \
     outputs {IN v(out_in) IN_H v(out_in_h)} ramp_seconds 1e-6 step_volts 0.001]
 
-# cases: port -> {rising falling up down followers}, beside a probe case that switches at 1.6 and 1.4 V
+# One run of written ramps. cases: port -> {rising falling up down followers}, beside a probe case
+# that switches at 1.6 and 1.4 V
 proc roles_folder {name cases} {
     set folder [scratch_dir modes-roles-$name]
     write_ramp [file join $folder data.txt] [ramp_rows 1.6 1.4 -0.07 0.03 {IN IN_H}]
@@ -375,7 +435,7 @@ proc roles_folder {name cases} {
         write_ramp [file join $folder $port.txt] [ramp_rows {*}$spec]
         dict set items $port [dict create file $port.txt probe 0 flipped 1]
     }
-    return [dict create folder $folder meta [dict merge $::rampMeta [dict create cases $items]]]
+    return [list [dict create folder $folder meta [dict merge $::rampMeta [dict create cases $items]]]]
 }
 
 set writtenRoles {
@@ -402,13 +462,13 @@ test modes-roles-two-disables {two controls that both stop every following outpu
 
 test modes-roles-missing-file {a roles run without one of its case files is an error naming it} -body {
     set run [roles_folder missing $writtenRoles]
-    file delete [file join [dict get $run folder] MODE.txt]
+    file delete [file join [dict get [lindex $run 0] folder] MODE.txt]
     ::anvil::extract::find_roles $run
 } -returnCodes error -match glob -result {*modes-roles-missing/MODE.txt is missing}
 
 test modes-roles-short-file {a case that stops short of the ramp's end is an error} -body {
     set run [roles_folder short $writtenRoles]
-    write_ramp [file join [dict get $run folder] MODE.txt] [lrange [ramp_rows 1.0 0.8 -0.07 0.03 {IN IN_H}] 0 5000]
+    write_ramp [file join [dict get [lindex $run 0] folder] MODE.txt] [lrange [ramp_rows 1.0 0.8 -0.07 0.03 {IN IN_H}] 0 5000]
     ::anvil::extract::find_roles $run
 } -returnCodes error -match glob -result {*modes-roles-short/MODE.txt stops short of 2e-6 s}
 
@@ -515,6 +575,12 @@ test modes-classify-none {no mode that follows VDDIO is an error} -body {
 test modes-classify-receiver-off {a mode whose receiver does not switch is an error} -body {
     ::anvil::extract::classify_modes [trip_runs off [dict create 0 $followsTrips 1 {{none none} {none none}}]] VTRIP
 } -returnCodes error -match glob -result {*modes-trips-off-3.0: in mode 1 at VDDIO 3.0 V IN swings 0.0000 V}
+
+test modes-classify-missing-mode {a mode that no trip run holds at one of the VDDIO values is an error} -body {
+    lassign [trip_runs missing [dict create 0 $followsTrips 1 $fixedTrips]] low high
+    dict unset high meta files 1
+    ::anvil::extract::classify_modes [list $low $high] VTRIP
+} -returnCodes error -result {no trip run holds mode 1 at VDDIO 3.6 V}
 
 test modes-vddio-header {the trip runs' header carries their VDDIO} -body {
     ::anvil::extract::vddio_header "* corner typ\n.temp 25\n.param vdd=1.80 vddio=3.3" 3.6
@@ -722,6 +788,21 @@ test modes-model-without-drive {a model without drive or slew keeps its controls
 } -result {ENABLE_H 1 ENABLE_VDDIO 1 EN_VDDIO_SIG_H 1 INP_SEL_H 0 DISABLE_PULLUP_H 1 FILT_IN_H 0}
 
 # report sections
+
+# Pattern of the folders of the runs NAME-0 to NAME-(COUNT-1) as the report lists them
+proc folders_pattern {name count} {
+    set folders {}
+    for {set part 0} {$part < $count} {incr part} {
+        lappend folders "`build/scratch/modes-runs/[string map {. \\.} $name]-$part-\[0-9a-f\]+`"
+    }
+    return "[join [lrange $folders 0 end-1] {,\s+}]\\s+and\\s+[lindex $folders end]"
+}
+
+# Pattern of words that may be wrapped onto the next line at any space
+proc spaced {words} {
+    return [string map {" " \\s+} $words]
+}
+
 set netlistReport "# modes_cell\n\nWritten by `anvil netlist modes_cell`.\n\n## Pin roles\n\n| port | role |\n|---|---|\n| PAD | pad |\n"
 
 test modes-report-after-netlist {the sections follow what anvil netlist wrote, and a second write gives the same text} -body {
@@ -743,7 +824,7 @@ test modes-report-content {the sections name the command, the commit and the dec
     list [regexp {Written by `anvil modes modes_cell` at commit (\S+)\.} $text -> commit] \
         [string equal $commit [::anvil::git_commit]] \
         [regexp {deck kind `modes_drive`,\s+in\s+`build/scratch/modes-runs/drive-0-[0-9a-f]+`\s+and\s+`build/scratch/modes-runs/drive-1-[0-9a-f]+`} $text] \
-        [regexp {deck kind `modes_slew`,\s+in\s+`build/scratch/modes-runs/slew-[0-9a-f]+`} $text] \
+        [regexp "[spaced {shared out over 4 runs of deck kind `modes_slew`, in}]\\s+[folders_pattern slew 4]\\." $text] \
         [regexp -line {^\| 110 \| strong \| 0\.0402 \| 25\.0 \| strong \| 3\.2598 \| 25\.0 \|$} $text] \
         [regexp -line {^\| SLOW 1 \| 0\.5500 \| 2\.7493 \| 4\.283 \| 4\.276 \| slew control \|$} $text] \
         [regexp -all -line {^\| [01]{3} \|} $text]
@@ -753,8 +834,8 @@ test modes-report-input-section {the input section names the roles and the runs,
     set text [::anvil::extract::modes_sections [small_modes] "anvil modes modes_cell"]
     list [regexp {The output enable is OE_N, which enables the driver at 0 and disables it at 1\.} $text] \
         [regexp {The input disable is\s+INP_DIS, which turns the input buffer on at 0 and off at 1\.} $text] \
-        [regexp {deck kind `modes_input`, in\s+`build/scratch/modes-runs/roles-[0-9a-f]+`} $text] \
-        [regexp {`build/scratch/modes-runs/trips-3\.0-[0-9a-f]+` \(3\.0 V\) and\s+`build/scratch/modes-runs/trips-3\.6-[0-9a-f]+` \(3\.6 V\)} $text] \
+        [regexp "[spaced {shared out over 4 runs of deck kind `modes_input`, in}]\\s+[folders_pattern roles 4]\\." $text] \
+        [regexp "[spaced {4 runs of deck kind `modes_input` at each VDDIO, in}]\\s+[folders_pattern trips-3.0 4][spaced { at 3\.0 V and in }][folders_pattern trips-3.6 4][spaced { at 3\.6 V\.}]" $text] \
         [regexp -line {^\| OE_N 1 \| released \| follows \| follows \| 1\.7419 \| 1\.5722 \| output enable \|$} $text] \
         [regexp -line {^\| INP_DIS 1 \| switches \| does not follow \| does not follow \| none \| none \| input disable \|$} $text] \
         [regexp -line {^\| CORE_EN 0 \| switches \| does not follow \| follows \| none \| none \| none \|$} $text] \

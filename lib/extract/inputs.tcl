@@ -13,6 +13,13 @@ namespace eval ::anvil::extract {
     variable trip_step_volts 0.005
     variable trip_vddio {3.0 3.6}
 
+    # The roles cases go over four runs beside the four slew runs, as slew_runs explains. The modes
+    # at each VDDIO go over four runs as well, one mode a run on gpiov2, so that phase three also
+    # hands the pool eight runs. In the single trip runs of gpiov2, of 164 and 205 CPU s, a mode
+    # took 32 to 56 s.
+    variable roles_runs 4
+    variable trip_runs 4
+
     # A working gpiov2 receiver swings 1.8 V, 55 percent of Vcc at typ, and a disabled one less
     # than 1 mV. At the middle of each ramp the enabled gpiov2 driver carries 70 mA on the way up
     # and 30 mA on the way down, and a released one less than 0.4 uA, about 1e-5 of those.
@@ -107,9 +114,12 @@ proc ::anvil::extract::ramp_job {name title config corner header netlist pins ba
     return $job
 }
 
-# The roles run: the probe settings, then each control flipped in turn after 1 ns, with the bus at
-# the strong code. The input is low on the way up and high on the way down.
-proc ::anvil::extract::roles_job {config corner header netlist pins base strongCode} {
+# The roles runs: the probe settings, then each control flipped in turn after 1 ns, with the bus
+# at the strong code, the cases shared out over roles_runs runs. The input is low on the way up
+# and high on the way down. As in the slew runs, every run sets up the same sources and each case
+# puts back the control that it flipped.
+proc ::anvil::extract::roles_jobs {config corner header netlist pins base strongCode} {
+    variable roles_runs
     variable roles_step_volts
     variable slew_flip_at
     set cell [dict get $config cell]
@@ -123,25 +133,37 @@ proc ::anvil::extract::roles_job {config corner header netlist pins base strongC
     lassign [ramp_times] start top end
     set high [control_voltage $config $corner $pins $input 1]
     set sources [dict create $input "pwl([step_points 0 $high $top])"]
-    set cases [list {data.txt {} {}}]
-    set files [dict create probe [dict create file data.txt]]
+    set cases [dict create probe [dict create file data.txt before {} after {}]]
     dict for {port values} $flips {
         lassign $values setting flipped
         set from [control_voltage $config $corner $pins $port $setting]
         set to [control_voltage $config $corner $pins $port $flipped]
         set source v_[net_name $port]
-        set file roles_[net_name $port].txt
         dict set sources $port "pwl(0 $from)"
-        lappend cases [list $file \
-            [list "alter @$source\[pwl\] = \[ [step_points $from $to $slew_flip_at] \]"] \
-            [list "alter @$source\[pwl\] = \[ 0 $from \]"]]
-        dict set files $port [dict create file $file probe $setting flipped $flipped]
+        dict set cases $port [dict create file roles_[net_name $port].txt \
+            before [list "alter @$source\[pwl\] = \[ [step_points $from $to $slew_flip_at] \]"] \
+            after [list "alter @$source\[pwl\] = \[ 0 $from \]"] probe $setting flipped $flipped]
     }
-    set job [ramp_job roles "$cell [dict get $corner column] receiver and driver with each control flipped" \
-        $probe $corner $header $netlist $pins $base $sources $cases $roles_step_volts]
-    dict set job meta cases $files
-    dict set job meta flip_at $slew_flip_at
-    return $job
+
+    set jobs {}
+    foreach names [share_out [dict keys $cases] $roles_runs] {
+        set steps {}
+        set files {}
+        foreach name $names {
+            set item [dict get $cases $name]
+            if {[llength $steps] == 0} {
+                dict set item file data.txt
+            }
+            lappend steps [list [dict get $item file] [dict get $item before] [dict get $item after]]
+            dict set files $name [dict remove $item before after]
+        }
+        set job [ramp_job roles-[llength $jobs] "$cell [dict get $corner column] receiver and driver with each control flipped" \
+            $probe $corner $header $netlist $pins $base $sources $steps $roles_step_volts]
+        dict set job meta cases $files
+        dict set job meta flip_at $slew_flip_at
+        lappend jobs $job
+    }
+    return $jobs
 }
 
 # Samples of one case of a ramp run from the start of the ramp on, checked to hold every column
@@ -317,7 +339,7 @@ proc ::anvil::extract::role_lines {flips followers} {
 }
 
 # The one port whose flip shows a role, with its probe and flipped values
-proc ::anvil::extract::only_port {folder role flips followers} {
+proc ::anvil::extract::only_port {folders role flips followers} {
     set found {}
     dict for {port figures} $flips {
         if {[dict get $figures finding] eq $role} {
@@ -325,7 +347,7 @@ proc ::anvil::extract::only_port {folder role flips followers} {
         }
     }
     if {[llength $found] != 1} {
-        set lines [list "$folder: [llength $found] controls qualify as the\
+        set lines [list "$folders: [llength $found] controls qualify as the\
             $role[expr {[llength $found] ? " ([join $found {, }])" : ""}], exactly one must"]
         ::anvil::fail [join [concat $lines [role_lines $flips $followers]] \n]
     }
@@ -333,12 +355,13 @@ proc ::anvil::extract::only_port {folder role flips followers} {
     return [list $port [dict get $flips $port probe] [dict get $flips $port flipped]]
 }
 
-# Roles from the roles run
-proc ::anvil::extract::find_roles {job} {
-    set folder [dict get $job folder]
-    set meta [dict get $job meta]
-    set cases [dict get $meta cases]
-    set probe [case_figures $folder data.txt $meta]
+# Roles from the roles runs, each case read from the run that holds it
+proc ::anvil::extract::find_roles {jobs} {
+    set meta [dict get [lindex $jobs 0] meta]
+    set cases [run_cases $jobs]
+    set item [dict get $cases probe]
+    set folder [dict get $item folder]
+    set probe [case_figures $folder [dict get $item file] $meta]
     if {![dict get $probe follows]} {
         ::anvil::fail "$folder: the receiver does not follow the pad under the probe settings\
             ([dict get $probe reason]), so config/pads.tcl must turn its input buffer on"
@@ -357,7 +380,7 @@ proc ::anvil::extract::find_roles {job} {
 
     set flips {}
     dict for {port item} [dict remove $cases probe] {
-        set figures [case_figures $folder [dict get $item file] $meta]
+        set figures [case_figures [dict get $item folder] [dict get $item file] $meta]
         dict set figures probe [dict get $item probe]
         dict set figures flipped [dict get $item flipped]
         dict set figures driver [driver_state $probe $figures]
@@ -368,8 +391,9 @@ proc ::anvil::extract::find_roles {job} {
         dict set flips $port $figures
     }
 
-    lassign [only_port $folder "output enable" $flips $followers] enablePort enabled disabled
-    lassign [only_port $folder "input disable" $flips $followers] disablePort on off
+    set folders [folders_text $jobs]
+    lassign [only_port $folders "output enable" $flips $followers] enablePort enabled disabled
+    lassign [only_port $folders "input disable" $flips $followers] disablePort on off
     set controls {}
     dict for {port figures} $flips {
         if {[dict get $figures finding] eq "input-buffer mode"} {
@@ -377,7 +401,7 @@ proc ::anvil::extract::find_roles {job} {
         }
     }
     if {[llength $controls] == 0} {
-        set lines [list "$folder: no control moves the trip points of the receiver, so its modes are not known"]
+        set lines [list "$folders: no control moves the trip points of the receiver, so its modes are not known"]
         ::anvil::fail [join [concat $lines [role_lines $flips $followers]] \n]
     }
     return [dict create \
@@ -394,15 +418,17 @@ proc ::anvil::extract::vddio_header {header vddio} {
     return [regsub -line {^(\.param vdd=\S+ vddio=)\S+$} $header "\\1$vddio"]
 }
 
-# One run per VDDIO value of the trip runs, a transient per mode, the driver disabled by the output
-# enable and the receiver on. Every supply that config/pads.tcl ties to vddio moves with VDDIO.
+# The trip runs at each VDDIO value, a transient per mode, the modes shared out over trip_runs
+# runs, with the driver disabled by the output enable and the receiver on. Every supply that
+# config/pads.tcl ties to vddio moves with VDDIO. Each case sets every mode control before its
+# transient, so that a mode gives the same transient in whichever run it is.
 proc ::anvil::extract::trip_jobs {config corner header netlist pins base strongCode roles} {
+    variable trip_runs
     variable trip_vddio
     variable trip_step_volts
     set cell [dict get $config cell]
     set bus [bus_ports $pins]
     set controls [dict get $roles controls]
-    set codes [bus_codes $controls]
     set probe $config
     dict set probe controls [dict merge [dict get $config controls] [code_settings $bus $strongCode] \
         [dict create [dict get $roles output_enable port] [dict get $roles output_enable disabled] \
@@ -411,27 +437,31 @@ proc ::anvil::extract::trip_jobs {config corner header netlist pins base strongC
     set jobs {}
     foreach value $trip_vddio {
         set at [dict replace $corner vddio $value]
-        set sources [dict create [dict get $config input] 0.0]
-        set cases {}
-        set files {}
-        foreach code $codes {
-            set before {}
-            dict for {port bit} [code_settings $controls $code] {
-                set level [control_voltage $config $at $pins $port $bit]
-                if {$code eq [lindex $codes 0]} {
-                    dict set sources $port "pwl(0 $level)"
+        set part 0
+        foreach codes [share_out [bus_codes $controls] $trip_runs] {
+            set sources [dict create [dict get $config input] 0.0]
+            set cases {}
+            set files {}
+            foreach code $codes {
+                set before {}
+                dict for {port bit} [code_settings $controls $code] {
+                    set level [control_voltage $config $at $pins $port $bit]
+                    if {$code eq [lindex $codes 0]} {
+                        dict set sources $port "pwl(0 $level)"
+                    }
+                    lappend before "alter @v_[net_name $port]\[pwl\] = \[ 0 $level \]"
                 }
-                lappend before "alter @v_[net_name $port]\[pwl\] = \[ 0 $level \]"
+                set file [expr {$code eq [lindex $codes 0] ? "data.txt" : "mode_$code.txt"}]
+                lappend cases [list $file $before {}]
+                dict set files $code $file
             }
-            set file [expr {$code eq [lindex $codes 0] ? "data.txt" : "mode_$code.txt"}]
-            lappend cases [list $file $before {}]
-            dict set files $code $file
+            set job [ramp_job trips-$value-$part "$cell [dict get $corner column] receiver modes at VDDIO $value V" \
+                $probe $at [vddio_header $header $value] $netlist $pins $base $sources $cases $trip_step_volts]
+            dict set job meta files $files
+            dict set job meta vddio $value
+            lappend jobs $job
+            incr part
         }
-        set job [ramp_job trips-$value "$cell [dict get $corner column] receiver modes at VDDIO $value V" \
-            $probe $at [vddio_header $header $value] $netlist $pins $base $sources $cases $trip_step_volts]
-        dict set job meta files $files
-        dict set job meta vddio $value
-        lappend jobs $job
     }
     return $jobs
 }
@@ -458,16 +488,31 @@ proc ::anvil::extract::mode_line {code mode} {
     return [format "  %-6s %s: %s" $code [join $parts {, }] [dict get $mode class]]
 }
 
-# Trip points, slopes and class of every mode from the trip runs, one of them following VDDIO
+# Trip points, slopes and class of every mode from the trip runs, each mode at each VDDIO read
+# from the run that holds it, one mode following VDDIO
 proc ::anvil::extract::classify_modes {runs controls} {
-    set vddio [lmap job $runs {dict get $job meta vddio}]
+    set vddio {}
+    set holders {}
+    foreach job $runs {
+        set value [dict get $job meta vddio]
+        if {$value ni $vddio} {
+            lappend vddio $value
+        }
+        foreach code [dict keys [dict get $job meta files]] {
+            dict set holders $value $code $job
+        }
+    }
     set span [expr {[lindex $vddio end] - [lindex $vddio 0]}]
     set modes {}
     set follows {}
     foreach code [bus_codes $controls] {
         set rising {}
         set falling {}
-        foreach job $runs {
+        foreach value $vddio {
+            if {![dict exists $holders $value $code]} {
+                ::anvil::fail "no trip run holds mode $code at VDDIO $value V"
+            }
+            set job [dict get $holders $value $code]
             set folder [dict get $job folder]
             set meta [dict get $job meta]
             set samples [ramp_samples $folder [dict get $meta files $code] $meta]
@@ -700,8 +745,9 @@ proc ::anvil::extract::input_section {modes} {
         [format %g [expr {[dict get $roles start] * 1e9}]] ns on ramped it to Vcc and back in $microseconds us\
         each way, with time steps of at most [format %g [expr {[dict get $roles step_volts] * 1e3}]] mV of pad\
         voltage. $inputPort is low\
-        on the way up and high on the way down. The run is of deck kind `modes_input`, in\
-        `[dict get $modes runs modes_roles]`."]
+        on the way up and high on the way down. The settings are shared out over\
+        [llength [dict get $modes runs modes_roles]] runs of deck kind `modes_input`, in\
+        [folder_words [dict get $modes runs modes_roles]]."]
 
     append text [paragraph "The source current at the middle of each ramp shows the driver. It switches\
         when both currents keep the sign of those under the probe settings and at least half their size, is\
@@ -737,8 +783,8 @@ proc ::anvil::extract::input_section {modes} {
         [join [lmap value $vddio {format "%.1f V" $value}] { and at }]. The pad ramps from 0 to VDDIO and back in\
         $microseconds us each way, $rates, and each time step moves it by at most\
         [format %g [expr {[dict get $input step_volts] * 1e3}]] mV, which bounds the resolution of a trip point.\
-        The runs are of deck kind `modes_input`, in\
-        [join [lmap value $vddio folder $trips {format "`%s` (%.1f V)" $folder $value}] { and }]."]
+        The modes are shared out over [llength [lindex $trips 1]] runs of deck kind `modes_input` at each VDDIO, in\
+        [join [lmap {value folders} $trips {format "%s at %.1f V" [folder_words $folders] $value}] { and in }]."]
     append text [paragraph "The slope of a trip point is its change over the change of VDDIO. A mode follows\
         VDDIO when both of its slopes are at least [format %g [dict get $bounds follows_above]], is fixed when\
         both lie within [format %g [dict get $bounds fixed_below]] of zero, and is in neither class otherwise."]

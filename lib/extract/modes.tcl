@@ -31,6 +31,13 @@ namespace eval ::anvil::extract {
     variable slew_settle_fraction 0.01
     variable slew_level_tolerance 0.03
     variable slew_slower_at_least 1.5
+
+    # The slew cases are shared out over four runs and the roles cases over four more, so that
+    # phase two hands the pool eight runs, four for each core of a two-core machine and one for
+    # each core of an eight-core one. On gpiov2 each run holds four cases, about a quarter of the
+    # 247 CPU s of the slew cases or of the 194 s of the roles cases, and costs about 3 s more to
+    # read the netlist.
+    variable slew_runs 4
 }
 
 # Probe settings of a cell from config/pads.tcl, with the supply table
@@ -332,11 +339,14 @@ proc ::anvil::extract::code_of {codes pullup pulldown} {
     return [lindex $found 0]
 }
 
-# The run of the probe settings and of each control flipped, the strong code on the bus. Each
-# case is two transients, one from the input low and one from the input high. A control flips
-# during the transient, not before its operating point, so that a latch such as the hold latch
-# keeps the state that the probe settings gave it.
-proc ::anvil::extract::slew_job {config corner header netlist pins base strongCode} {
+# The slew runs of the probe settings and of each control flipped, the strong code on the bus,
+# the cases shared out over slew_runs runs. Each case is two transients, one from the input low
+# and one from the input high. A control flips during the transient, not before its operating
+# point, so that a latch such as the hold latch keeps the state that the probe settings gave it.
+# Every run sets up the same sources and each case puts them back after its transients, so that
+# a case gives the same transients in whichever run it is.
+proc ::anvil::extract::slew_jobs {config corner header netlist pins base strongCode} {
+    variable slew_runs
     variable slew_load_ohms
     variable slew_flip_at
     variable slew_flip_wait
@@ -357,7 +367,6 @@ proc ::anvil::extract::slew_job {config corner header netlist pins base strongCo
     set rising [step_points 0 $high $edge]
     set falling [step_points $high 0 $edge]
     set sources [dict create $input "pwl($rising)"]
-    set runs {}
     set cases [dict create probe [dict create rise data.txt fall probe_fall.txt]]
     dict for {port values} $flips {
         lassign $values setting flipped
@@ -370,30 +379,67 @@ proc ::anvil::extract::slew_job {config corner header netlist pins base strongCo
 
     set tran "tran [time_text [expr {$input_ramp_seconds / 10.0}]] [time_text $end] 0 [time_text $slew_max_step]"
     set source v_[net_name $input]
-    dict for {name item} $cases {
-        set control v_[net_name $name]
-        if {$name ne "probe"} {
-            lappend runs "alter @$control\[pwl\] = \[ [dict get $item step] \]"
+    set vcc [vcc $config $corner]
+    set jobs {}
+    foreach names [share_out [dict keys $cases] $slew_runs] {
+        set part {}
+        set runs {}
+        foreach name $names {
+            set item [dict get $cases $name]
+            if {[dict size $part] == 0} {
+                dict set item rise data.txt
+            }
+            set control v_[net_name $name]
+            if {$name ne "probe"} {
+                lappend runs "alter @$control\[pwl\] = \[ [dict get $item step] \]"
+            }
+            lappend runs $tran "wrdata [dict get $item rise] v(pad)" "destroy all" \
+                "alter @$source\[pwl\] = \[ $falling \]" \
+                $tran "wrdata [dict get $item fall] v(pad)" "destroy all" \
+                "alter @$source\[pwl\] = \[ $rising \]"
+            if {$name ne "probe"} {
+                lappend runs "alter @$control\[pwl\] = \[ [dict get $item steady] \]"
+            }
+            dict set part $name $item
         }
-        lappend runs $tran "wrdata [dict get $item rise] v(pad)" "destroy all" \
-            "alter @$source\[pwl\] = \[ $falling \]" \
-            $tran "wrdata [dict get $item fall] v(pad)" "destroy all" \
-            "alter @$source\[pwl\] = \[ $rising \]"
-        if {$name ne "probe"} {
-            lappend runs "alter @$control\[pwl\] = \[ [dict get $item steady] \]"
+        set deck [::anvil::sim::render modes_slew.sp [dict create \
+            TITLE "$cell [dict get $corner column] slew controls" \
+            HEADER $header NETLIST $netlist \
+            DUT [dut_lines $probe $corner $pins pad $sources] \
+            LOAD_OHMS $slew_load_ohms V_MID [expr {$vcc / 2.0}] RUNS [join $runs \n]]]
+        set job [::anvil::sim::prepare $base slew-[llength $jobs] $deck]
+        dict set job stop [expr {double([time_text $end])}]
+        dict set job meta [dict create code $strongCode flip $slew_flip_at edge $edge end $end cases $part]
+        lappend jobs $job
+    }
+    return $jobs
+}
+
+# Items shared out in order over as many parts as asked, none empty, their lengths one apart at most
+proc ::anvil::extract::share_out {items count} {
+    set size [llength $items]
+    set count [expr {min($count, $size)}]
+    set parts {}
+    for {set part 0} {$part < $count} {incr part} {
+        lappend parts [lrange $items [expr {$part * $size / $count}] [expr {($part + 1) * $size / $count - 1}]]
+    }
+    return $parts
+}
+
+# The cases of several runs, each with the folder of the run that holds it
+proc ::anvil::extract::run_cases {jobs} {
+    set cases {}
+    foreach job $jobs {
+        dict for {name item} [dict get $job meta cases] {
+            dict set item folder [dict get $job folder]
+            dict set cases $name $item
         }
     }
+    return $cases
+}
 
-    set vcc [vcc $config $corner]
-    set deck [::anvil::sim::render modes_slew.sp [dict create \
-        TITLE "$cell [dict get $corner column] slew controls" \
-        HEADER $header NETLIST $netlist \
-        DUT [dut_lines $probe $corner $pins pad $sources] \
-        LOAD_OHMS $slew_load_ohms V_MID [expr {$vcc / 2.0}] RUNS [join $runs \n]]]
-    set job [::anvil::sim::prepare $base slew $deck]
-    dict set job stop [expr {double([time_text $end])}]
-    dict set job meta [dict create code $strongCode flip $slew_flip_at edge $edge end $end cases $cases]
-    return $job
+proc ::anvil::extract::folders_text {jobs} {
+    return [join [lmap job $jobs {dict get $job folder}] {, }]
 }
 
 # pwl points of a level that ramps to another at a time
@@ -434,7 +480,8 @@ proc ::anvil::extract::edge_time {times pad low high direction after} {
 
 # Levels just before the input edge, how far each moved over the last quarter of the wait after
 # the flip, and the two edge times
-proc ::anvil::extract::edge_figures {folder item meta} {
+proc ::anvil::extract::edge_figures {item meta} {
+    set folder [dict get $item folder]
     set end [dict get $meta end]
     set edge [dict get $meta edge]
     set before [expr {$edge - ($edge - [dict get $meta flip]) / 4.0}]
@@ -492,12 +539,13 @@ proc ::anvil::extract::slew_verdict {probe flipped window} {
     return ""
 }
 
-# The slew port from the run: {port fast slow probe {...} flips {port {...} ...}}
-proc ::anvil::extract::find_slew {job} {
-    set folder [dict get $job folder]
-    set meta [dict get $job meta]
-    set cases [dict get $meta cases]
-    set probe [edge_figures $folder [dict get $cases probe] $meta]
+# The slew port from the slew runs, each case read from the run that holds it:
+# {port fast slow probe {...} flips {port {...} ...}}
+proc ::anvil::extract::find_slew {jobs} {
+    set meta [dict get [lindex $jobs 0] meta]
+    set cases [run_cases $jobs]
+    set probe [edge_figures [dict get $cases probe] $meta]
+    set folder [dict get $cases probe folder]
     if {[dict get $probe high] <= [dict get $probe low] || "none" in [list [dict get $probe rise_time] [dict get $probe fall_time]]} {
         ::anvil::fail "$folder: the pad does not switch under the probe settings\n[slew_line probe $probe]"
     }
@@ -509,7 +557,7 @@ proc ::anvil::extract::find_slew {job} {
     set flips {}
     set found {}
     dict for {port item} [dict remove $cases probe] {
-        set figures [edge_figures $folder $item $meta]
+        set figures [edge_figures $item $meta]
         set verdict [slew_verdict $probe $figures [expr {[dict get $meta end] - [dict get $meta edge]}]]
         dict set figures probe [dict get $item probe]
         dict set figures flipped [dict get $item flipped]
@@ -520,7 +568,7 @@ proc ::anvil::extract::find_slew {job} {
         }
     }
     if {[llength $found] != 1} {
-        set lines [list "$folder: [llength $found] controls qualify as the slew control[expr {[llength $found] ? " ([join $found {, }])" : ""}], exactly one must"]
+        set lines [list "[folders_text $jobs]: [llength $found] controls qualify as the slew control[expr {[llength $found] ? " ([join $found {, }])" : ""}], exactly one must"]
         lappend lines [slew_line probe $probe]
         dict for {port figures} $flips {
             lappend lines [slew_line "$port [dict get $figures flipped]" $figures]
@@ -557,8 +605,8 @@ proc ::anvil::extract::slew_line {port figures} {
     return $text
 }
 
-# Every run for one cell; returns the modes dict. The slew and roles runs both wait for the
-# strong code and go to the pool together, and the trip runs wait for the roles.
+# Every run for one cell; returns the modes dict. The runs go to the pool in three phases, each
+# phase in one call, so that the pool has all of its runs at once.
 proc ::anvil::extract::measure_modes {config corner header netlist pins base} {
     variable drive_load_ohms
     variable drive_state_seconds
@@ -568,16 +616,22 @@ proc ::anvil::extract::measure_modes {config corner header netlist pins base} {
     variable slew_edge_seconds
     variable strong_below
     variable off_above
+
+    # phase one, the drive runs
     set drives [::anvil::sim::run_all [drive_jobs $config $corner $header $netlist $pins $base]]
     set codes [dict merge {*}[lmap job $drives {classify_drive $job}]]
     set strong [code_of $codes strong strong]
 
-    lassign [::anvil::sim::run_all [list \
-        [slew_job $config $corner $header $netlist $pins $base $strong] \
-        [roles_job $config $corner $header $netlist $pins $base $strong]]] slewRun rolesRun
-    set slew [find_slew $slewRun]
-    set roles [find_roles $rolesRun]
+    # phase two waits for the strong code of phase one
+    set slewJobs [slew_jobs $config $corner $header $netlist $pins $base $strong]
+    set rolesJobs [roles_jobs $config $corner $header $netlist $pins $base $strong]
+    set runs [::anvil::sim::run_all [concat $slewJobs $rolesJobs]]
+    set slewRuns [lrange $runs 0 [llength $slewJobs]-1]
+    set rolesRuns [lrange $runs [llength $slewJobs] end]
+    set slew [find_slew $slewRuns]
+    set roles [find_roles $rolesRuns]
 
+    # phase three waits for the roles of phase two
     set tripRuns [::anvil::sim::run_all [trip_jobs $config $corner $header $netlist $pins $base $strong $roles]]
     set inputModes [classify_modes $tripRuns [dict get $roles controls]]
     dict set inputModes ramp_seconds [dict get [lindex $tripRuns 0] meta ramp_seconds]
@@ -587,6 +641,10 @@ proc ::anvil::extract::measure_modes {config corner header netlist pins base} {
     dict set inputModes process [dict get $corner process]
     dict set inputModes temp [dict get $corner temp]
 
+    set tripFolders {}
+    foreach job $tripRuns {
+        dict lappend tripFolders [dict get $job meta vddio] [relative_folder [dict get $job folder]]
+    }
     dict set slew load_ohms $slew_load_ohms
     dict set slew flip_at $slew_flip_at
     dict set slew flip_wait $slew_flip_wait
@@ -599,10 +657,17 @@ proc ::anvil::extract::measure_modes {config corner header netlist pins base} {
         receiver [receiver_port $config $pins] \
         output_enable [dict get $roles output_enable] input_disable [dict get $roles input_disable] \
         roles [dict remove $roles output_enable input_disable controls] input_modes $inputModes \
-        runs [dict create modes_drive [lmap job $drives {relative_folder [dict get $job folder]}] \
-            modes_slew [relative_folder [dict get $slewRun folder]] \
-            modes_roles [relative_folder [dict get $rolesRun folder]] \
-            modes_trips [lmap job $tripRuns {relative_folder [dict get $job folder]}]]]
+        runs [dict create modes_drive [run_folders $drives] modes_slew [run_folders $slewRuns] \
+            modes_roles [run_folders $rolesRuns] modes_trips $tripFolders]]
+}
+
+proc ::anvil::extract::run_folders {jobs} {
+    return [lmap job $jobs {relative_folder [dict get $job folder]}]
+}
+
+# Folders as a list in backquotes: `a`, `b` and `c`
+proc ::anvil::extract::folder_words {folders} {
+    return [word_list [lmap folder $folders {format `%s` $folder}]]
 }
 
 proc ::anvil::extract::number_text {value format} {
@@ -818,7 +883,8 @@ proc ::anvil::extract::modes_sections {modes command} {
         flipping after [format %g [expr {[dict get $slew flip_at] * 1e9}]] ns and the input\
         [format %g [expr {[dict get $slew flip_wait] * 1e9}]] ns later, and the pad loaded by\
         [format %g [dict get $slew load_ohms]] ohm to Vcc/2.\
-        The run is of deck kind `modes_slew`, in `[dict get $modes runs modes_slew]`."]
+        The settings are shared out over [llength [dict get $modes runs modes_slew]] runs of deck kind\
+        `modes_slew`, in [folder_words [dict get $modes runs modes_slew]]."]
     append text [paragraph "The levels are the pad voltages just before the input edge, and each edge is\
         timed from 20 to 80 percent between the levels of its own setting. $port is the one control whose flip\
         keeps both levels within [format %g [expr {100 * $slew_level_tolerance}]] percent of the probe swing\
