@@ -13,11 +13,11 @@ proc budget_build {name {spec 200} {faults 75}} {
         file copy [file join $::budgetCases $file] [file join $build cost $file]
     }
     foreach {source target} {
-        bench.log spec/bench/typ/command.log
-        bench_min.log spec/bench/min/command.log
-        fault_clean.log faults/clean-1.log
-        fault_build.log faults/finger/build.log
-        fault_command.log faults/finger/command.log
+        bench.txt spec/bench/typ/command.log
+        bench_min.txt spec/bench/min/command.log
+        fault_clean.txt faults/clean-1.log
+        fault_build.txt faults/finger/build.log
+        fault_command.txt faults/finger/command.log
     } {
         set path [file join $build signoff anvil $target]
         file mkdir [file dirname $path]
