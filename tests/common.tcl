@@ -19,6 +19,27 @@ proc scratch_dir {name} {
     return $path
 }
 
+# Runs a script with environment variables set, and puts each back as it was. The variables are
+# changed one by one, because after `array unset ::env` Tcl 8.6 hands no later change of the env
+# array to child processes.
+proc with_environment {changes script} {
+    set before {}
+    foreach {name value} $changes {
+        lappend before $name [expr {[info exists ::env($name)] ? [list 1 $::env($name)] : {0 {}}}]
+        set ::env($name) $value
+    }
+    set status [catch {uplevel 1 $script} result options]
+    foreach {name old} $before {
+        lassign $old had value
+        if {$had} {
+            set ::env($name) $value
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    return -options $options $result
+}
+
 # Compares two numbers to a relative tolerance
 proc near {a b {relative 1e-9}} {
     expr {abs($a - $b) <= $relative * max(abs($a), abs($b), 1e-30)}

@@ -575,8 +575,6 @@ proc pool_stage {order} {
         lappend ::fake::peak 0
         ::anvil::sim::real_run_all $jobs
     }
-    set saved [array get ::env]
-    set ::env(ANVIL_JOBS) 1000
     set base [scratch_dir driver-pool-$order]
     set other anvil_test_driver_other
     foreach suffix {spice pins} {
@@ -586,9 +584,7 @@ proc pool_stage {order} {
     set plans [lmap config [list $::config [dict replace $::io_config cell $other]] {
         ::anvil::extract::driver_plan $config $base [file join $base [dict get $config name].tcl]
     }]
-    set status [catch {::anvil::extract::extract_plans {} $plans} result]
-    array unset ::env
-    array set ::env $saved
+    set status [with_environment {ANVIL_JOBS 1000} {catch {::anvil::extract::extract_plans {} $plans} result}]
     rename ::anvil::sim::run_all {}
     rename ::anvil::sim::real_run_all ::anvil::sim::run_all
     rename ::anvil::sim::launch ::fake::launch

@@ -71,18 +71,43 @@ proc pool_case {name order} {
         }
         lappend jobs [::anvil::sim::prepare $folder $run $deck]
     }
-    set saved [array get ::env]
-    set ::env(PATH) "$folder:$::env(PATH)"
-    set ::env(ANVIL_JOBS) 2
-    set status [catch {::anvil::sim::run_all $jobs} message]
-    array unset ::env
-    array set ::env $saved
+    set status [with_environment [list PATH "$folder:$::env(PATH)" ANVIL_JOBS 2] {
+        catch {::anvil::sim::run_all $jobs} message
+    }]
     return [list $status [llength [glob -nocomplain -directory $folder *.started]]]
 }
 
 test sim-pool-frees-first-finished {a slot frees when any run ends, not only the first started, in both orders} -body {
     list [pool_case first {long short last}] [pool_case second {short long last}]
 } -result {{0 3} {0 3}}
+
+# A stand-in ngspice that spends about half a second of CPU
+proc busy_ngspice {folder} {
+    set script [file join $folder ngspice]
+    ::anvil::write_text $script [join {
+        {#!/bin/sh}
+        {i=0}
+        {while [ $i -lt 400000 ]; do i=$((i + 1)); done}
+        {printf 'time v(a)\n0 0\n1 1\n' > data.txt}
+        {echo "anvil: run complete"}
+    } \n]\n
+    file attributes $script -permissions 0755
+}
+
+# second measure: the process's own accounting of its waited children, from /proc/self/stat
+test sim-run-cost {a run's CPU from the shell's times builtin agrees with the growth of the process's own CPU} -body {
+    set folder [scratch_dir sim-cost]
+    busy_ngspice $folder
+    with_environment [list PATH "$folder:$::env(PATH)"] {
+        set before [::anvil::sim::process_cpu]
+        set done [::anvil::sim::run_all [list [::anvil::sim::prepare $folder busy "* busy run\n"]]]
+        set grown [expr {[::anvil::sim::process_cpu] - $before}]
+    }
+    set recorded [::anvil::read_text [file join [dict get [lindex $done 0] folder] cost.txt]]
+    regexp {^cpu ([0-9.]+) wall ([0-9.]+)$} [string trim $recorded] -> cpu wall
+    # both clocks tick in hundredths of a second
+    list [expr {$cpu > 0.2}] [expr {abs($grown - $cpu) < 0.05 + 0.1 * $cpu}] [expr {$wall >= $cpu - 0.02}]
+} -result {1 1 1}
 
 # raw data
 test sim-read-good {a well-formed data file is read by column} -body {
@@ -181,13 +206,8 @@ test sim-cores-anvil-jobs-garbled {a garbled ANVIL_JOBS fails} -body {
 } -match glob -result {1 *ANVIL_JOBS must be a whole number of at least 1*}
 
 test sim-job-limit {ANVIL_JOBS sets the pool size and a bad value is refused} -body {
-    set saved [array get ::env]
-    set ::env(ANVIL_JOBS) 2
-    set two [::anvil::sim::job_limit]
-    set ::env(ANVIL_JOBS) 0
-    set refused [catch {::anvil::sim::job_limit}]
-    unset ::env(ANVIL_JOBS)
-    array set ::env $saved
+    set two [with_environment {ANVIL_JOBS 2} {::anvil::sim::job_limit}]
+    set refused [with_environment {ANVIL_JOBS 0} {catch {::anvil::sim::job_limit}}]
     list $two $refused
 } -result {2 1}
 

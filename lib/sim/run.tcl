@@ -156,13 +156,13 @@ proc ::anvil::sim::children_cpu {text} {
 # build/cost/runs.txt with the command that ran it, which the CI budget sums by stage
 proc ::anvil::sim::record_cost {job} {
     variable started
+    variable simulated
+    variable simulated_cpu
     set folder [dict get $job folder]
     if {[catch {children_cpu [::anvil::read_text [file join $folder times.txt]]} cpu]} {
         return $cpu
     }
     set wall [expr {([clock milliseconds] - $started($folder)) / 1000.0}]
-    variable simulated
-    variable simulated_cpu
     incr simulated
     set simulated_cpu [expr {$simulated_cpu + $cpu}]
     set cost [format "cpu %.2f wall %.2f" $cpu $wall]
