@@ -103,7 +103,7 @@ test netlist-kit-xres4v2 {the xres4v2 closure substitutes only the w=5.4 esd_nfe
     list [llength $changes] [dict get $change model] [dict get $change new_w] [format %.6f [dict get $change new_m]]
 } -result {1 sky130_fd_pr__esd_nfet_g5v0d10v5 17.5 0.308571}
 
-test netlist-extraction-copy {the extraction's netlist copy equals the reference netlist} -body {
+test netlist-extraction-copy {xres4v2, which has no reduce entry, gets an extraction copy equal to the reference netlist} -body {
     ::anvil::netlist::build sky130_fd_io__top_xres4v2 [file join $::anvil::root build netlist] [scratch_dir netlist-report]
     set copy [::anvil::extract::netlist_copy sky130_fd_io__top_xres4v2]
     string equal [::anvil::read_text $copy] \

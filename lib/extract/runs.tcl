@@ -32,7 +32,7 @@ proc ::anvil::extract::netlist_copy {cell} {
         ::anvil::fail "build/netlist/$cell.spice is missing; run anvil netlist $cell first"
     }
     set target [file join $::anvil::root build extract netlist $cell.spice]
-    ::anvil::write_text $target [::anvil::read_text $source]
+    ::anvil::write_text $target [extraction_text $cell $source]
     return $target
 }
 
