@@ -11,10 +11,10 @@ set supplies {
 # Probe settings of each cell, under which the output follows its input and the receiver follows
 # the pad. anvil modes measures the drive-mode codes and finds the slew control, the output enable
 # and the input-buffer controls from these settings.
-# reduce names the instances that anvil extract leaves out of its netlist copy. Every gpiov2 model
-# holds the analog controls at 0, so the analog mux's decoder and enable level shifters never move.
-# Its switch drivers stay, because the pad pulls their outputs on every edge (study "Reduced
-# extraction netlist", Design).
+# A reduce entry would name instances that anvil extract leaves out of its netlist copy. The
+# gpiov2 pad has none: leaving out the analog mux's decoder and enable level shifters, which never
+# move while every model holds the analog controls at 0, moved its threshold, C_comp, probe and
+# one table run by more than 0.5 mV (study "Reduced extraction netlist", Results).
 set cells {
     sky130_fd_io__top_gpiov2 {
         vcc VDDIO
@@ -25,7 +25,6 @@ set cells {
             ENABLE_VDDIO 1 HLD_OVR 0 INP_DIS 0 IB_MODE_SEL 0 VTRIP_SEL 0
             ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0 SLOW 0
         }
-        reduce {Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0 Xamux_q0.XBBM_logic.Xamux_ls_q0}
     }
 }
 

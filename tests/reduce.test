@@ -93,7 +93,13 @@ set gpioSource [file join $gpioFolder sky130_fd_io__top_gpiov2.spice]
 set gpioRuns [file join $::scratch reduce-gpiov2-runs]
 file mkdir $gpioRuns
 
-set gpioEntry [dict get [::anvil::extract::cell_config sky130_fd_io__top_gpiov2] reduce]
+# the reduction that studies/reduced_netlist measures, which config/pads.tcl does not take
+set gpioEntry {Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0 Xamux_q0.XBBM_logic.Xamux_ls_q0}
+
+test reduce-gpiov2-unreduced {the gpiov2 extraction copy stays the reference netlist, since config/pads.tcl names no reduce entry} -body {
+    string equal [::anvil::extract::extraction_text sky130_fd_io__top_gpiov2 $gpioSource [file join $::cases runkeys] $gpioRuns] \
+        [::anvil::read_text $gpioSource]
+} -result 1
 
 test reduce-gpiov2-feeds {the controls that reach the analog mux's decoder and enable level shifters} -body {
     set index [::anvil::netlist::read_kit $gpioSource]
@@ -101,7 +107,7 @@ test reduce-gpiov2-feeds {the controls that reach the analog mux's decoder and e
     dict get [::anvil::extract::reduction_plan $index sky130_fd_io__top_gpiov2 $gpioEntry $pins] feeds
 } -result {ANALOG_EN ANALOG_POL ANALOG_SEL ENABLE_H ENABLE_VDDA_H ENABLE_VSWITCH_H HLD_H_N OUT}
 
-set gpioText [::anvil::extract::extraction_text sky130_fd_io__top_gpiov2 $gpioSource [file join $::cases runkeys] $gpioRuns]
+set gpioText [::anvil::extract::extraction_text sky130_fd_io__top_gpiov2 $gpioSource [file join $::cases runkeys] $gpioRuns $gpioEntry]
 set gpioReduced [file join $gpioFolder reduced.spice]
 ::anvil::write_text $gpioReduced $gpioText
 

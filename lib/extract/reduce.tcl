@@ -534,13 +534,16 @@ proc ::anvil::extract::reduce_netlist {config source pins models base {headers {
 }
 
 # Text of the extraction copy of a cell: the reference netlist, reduced when the cell's probe
-# settings in config/pads.tcl carry a reduce entry. The level runs take the probe settings, with
-# the strong drive-mode code of CELL.modes on a drive-mode bus. folder holds CELL.pins and
-# CELL.modes, build/netlist unless given.
-proc ::anvil::extract::extraction_text {cell source {folder ""} {base ""}} {
+# settings in config/pads.tcl carry a reduce entry, or by the entry given. The level runs take the
+# probe settings, with the strong drive-mode code of CELL.modes on a drive-mode bus. folder holds
+# CELL.pins and CELL.modes, build/netlist unless given.
+proc ::anvil::extract::extraction_text {cell source {folder ""} {base ""} {entry ""}} {
     set pads [::anvil::config::load pads.tcl]
-    if {![dict exists $pads cells $cell reduce]} {
-        return [::anvil::read_text $source]
+    if {$entry eq ""} {
+        if {![dict exists $pads cells $cell reduce]} {
+            return [::anvil::read_text $source]
+        }
+        set entry [dict get $pads cells $cell reduce]
     }
     if {$folder eq ""} {
         set folder [file join $::anvil::root build netlist]
@@ -550,7 +553,7 @@ proc ::anvil::extract::extraction_text {cell source {folder ""} {base ""}} {
     }
 
     # measurement settings
-    set config [cell_config $cell]
+    set config [dict replace [cell_config $cell] reduce $entry]
     set pinsPath [file join $folder $cell.pins]
     if {![file exists $pinsPath]} {
         ::anvil::fail "[relative $pinsPath] is missing; run anvil netlist $cell first"

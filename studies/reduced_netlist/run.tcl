@@ -7,11 +7,16 @@
 # runs the four tables on the full netlist alone and reports how far each boundary net of the
 # reduction moves. --null compares the full netlist with a copy of itself whose statements stand
 # in reverse order, which changes only the order of the solver's equations. --reduce takes the
-# instances given in place of the reduce entry of config/pads.tcl.
+# instances given in place of the analog mux's decoder and enable level shifters.
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib anvil.tcl]
 
 namespace eval ::reduced_netlist {
     variable cell sky130_fd_io__top_gpiov2
+
+    # the instances left out, as a reduce entry of config/pads.tcl would name them; config/pads.tcl
+    # names none, because this reduction did not stay within the bound
+    variable entry {Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0 Xamux_q0.XBBM_logic.Xamux_ls_q0}
+    variable given 0
     variable base [file join $::anvil::root build study reduced_netlist]
 
     # Table runs take one fixed edge window, breakpoints 25 ps apart to 6 ns after the input edge,
@@ -33,15 +38,6 @@ proc ::reduced_netlist::commit {} {
         append commit " with local changes"
     }
     return $commit
-}
-
-# The cell's probe settings with another reduce entry, for this process only
-proc ::reduced_netlist::reduce_entry {paths} {
-    variable entry $paths
-    rename ::anvil::extract::cell_config ::reduced_netlist::cell_config
-    proc ::anvil::extract::cell_config {cell} {
-        return [dict replace [::reduced_netlist::cell_config $cell] reduce $::reduced_netlist::entry]
-    }
 }
 
 # Jobs of one corner on one netlist, each named by the row it fills
@@ -167,13 +163,13 @@ proc ::reduced_netlist::reversed_text {path} {
 # Largest swing of each boundary net over the four table runs of the full netlist
 proc ::reduced_netlist::swings {arguments corners full} {
     variable entry
+    variable given
     variable cell
     variable base
     variable table_window
     variable table_stop
     set pins [::anvil::extract::pins_of $cell]
-    set plan [::anvil::extract::reduction_plan [::anvil::netlist::read_kit $full] $cell \
-        [dict get [::anvil::extract::cell_config $cell] reduce] $pins]
+    set plan [::anvil::extract::reduction_plan [::anvil::netlist::read_kit $full] $cell $entry $pins]
     set nets [dict keys [dict get $plan boundary]]
     set saves [join [lmap net $nets {format v(xdut.%s) $net}]]
     set output [::anvil::extract::model_config gpiov2_output]
@@ -209,7 +205,7 @@ proc ::reduced_netlist::swings {arguments corners full} {
     }
     set header "Made by `[string trim "tclsh studies/reduced_netlist/run.tcl [join $arguments]"]` at commit [commit].\n\n"
     set name swing
-    if {[info exists entry]} {
+    if {$given} {
         append name -[join $entry -]
     }
     ::anvil::write_text [file join $base $name.md] $header$text
@@ -217,6 +213,8 @@ proc ::reduced_netlist::swings {arguments corners full} {
 }
 
 proc ::reduced_netlist::main {arguments} {
+    variable entry
+    variable given
     variable cell
     variable base
     variable table_stop
@@ -231,9 +229,9 @@ proc ::reduced_netlist::main {arguments} {
     while {[llength $rest] > 0} {
         set rest [lassign $rest word]
         if {$word eq "--reduce"} {
-            set rest [lassign $rest entry]
-            set entry [split $entry ,]
-            reduce_entry $entry
+            set rest [lassign $rest paths]
+            set entry [split $paths ,]
+            set given 1
         } elseif {$word eq "--null"} {
             set null 1
         } elseif {$word eq "--swing"} {
@@ -263,10 +261,10 @@ proc ::reduced_netlist::main {arguments} {
         set reduced [file join $base netlist-null $cell.spice]
         ::anvil::write_text $reduced [reversed_text $full]
     } else {
-        if {[info exists entry]} {
+        if {$given} {
             set reduced [file join $base netlist-[join $entry -] $cell.spice]
         }
-        ::anvil::write_text $reduced [::anvil::extract::extraction_text $cell $full]
+        ::anvil::write_text $reduced [::anvil::extract::extraction_text $cell $full "" "" $entry]
     }
 
     # The full and the reduced run of each row go to the pool one after the other, so that both
@@ -332,7 +330,7 @@ proc ::reduced_netlist::main {arguments} {
         [format %g [expr {[lindex $window 0] * 1e12}]] ps apart to [format %g [expr {[lindex $window 1] * 1e9}]] ns\
         after the input edge and a stop at [format %g [expr {$table_stop * 1e9}]] ns.\n\n"
     set name [expr {$fine ? "fine" : [info exists null] ? "null" : "report"}]
-    if {[info exists entry]} {
+    if {$given} {
         append name -[join $entry -]
     }
     ::anvil::write_text [file join $base $name.md] $header$text

@@ -2,13 +2,19 @@
 
 ## Design
 
-The extraction copy of `sky130_fd_io__top_gpiov2` leaves out two blocks of the analog mux's control
-logic, the decoder `Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0` (134 devices) and the enable level
-shifters `Xamux_q0.XBBM_logic.Xamux_ls_q0` (40 devices), 174 of the pad's 1258 devices. Every model
-of the cell holds ANALOG_EN, ANALOG_POL, ANALOG_SEL, ENABLE_VDDA_H and ENABLE_VSWITCH_H at 0, so
-neither block moves. The reduce entry of the cell's probe settings in config/pads.tcl names the two
-instances, and a cell without that entry, such as xres4v2, gets the reference netlist unchanged. The
-reference netlist that signoff plays back, and the netlist that `anvil modes` simulates, stay whole.
+A reduced extraction copy of `sky130_fd_io__top_gpiov2` leaves out two blocks of the analog mux's
+control logic, the decoder `Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0` (134 devices) and the enable
+level shifters `Xamux_q0.XBBM_logic.Xamux_ls_q0` (40 devices), 174 of the pad's 1258 devices. Every
+model of the cell holds ANALOG_EN, ANALOG_POL, ANALOG_SEL, ENABLE_VDDA_H and ENABLE_VSWITCH_H at 0,
+so neither block moves. A reduce entry in a cell's probe settings in config/pads.tcl names the
+instances that `anvil extract` leaves out, and a cell without one gets the reference netlist
+unchanged. The reference netlist that signoff plays back, and the netlist that `anvil modes`
+simulates, stay whole.
+
+The reduction is not taken. Its runs took 27 percent less CPU time, but four kinds of run moved by
+more than 0.5 mV (Results), so config/pads.tcl gives the gpiov2 pad no reduce entry and the
+extraction copy stays the reference netlist. The study takes the two instances above unless
+`--reduce` names others.
 
 A net that a left-out block drove, on a drain, a source or a resistor, and that a kept device still
 sees is a boundary net. Each of the 17 boundary nets is tied by a 0 V source to a supply of the
@@ -79,7 +85,7 @@ larger of the two trip-point differences. Three options check what the differenc
 `--null` compares the full netlist with a copy of itself whose statements stand in reverse order,
 which changes only the order of the solver's equations. `--fine` runs every kind but the I-V sweeps
 again with steps four to twenty times shorter than the build's. `--reduce PATH,...` takes other
-instances in place of the reduce entry, and `--swing` reports how far each boundary net moves in the
+instances in place of those two, and `--swing` reports how far each boundary net moves in the
 full netlist's tables.
 
 ## Results
@@ -210,12 +216,12 @@ least that much scatter.
 |---|---|---|---|---|---|---|---|
 | whole control logic `Xamux_q0.XBBM_logic` | 281 | 6.647 | 6.535 | 1.698 | 23.643 | 4.850 | 606 |
 | decoder `Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0` | 134 | 0.207 | 0.583 | 2.122 | 24.283 | 0.518 | 757 |
-| decoder and enable level shifters (the reduce entry) | 174 | 0.204 | 0.567 | 2.142 | 24.284 | 0.519 | 843 |
+| decoder and enable level shifters (the study's own) | 174 | 0.204 | 0.567 | 2.142 | 24.284 | 0.519 | 843 |
 | nothing, statements reversed (`--null`) | 0 | 0.160 | 0.000 | 1.498 | 0.000 | 0.391 | 1023 |
 
 Leaving out the drivers with the rest of the logic moves the tables by up to 4.850 mV and the I-V
 runs by up to 6.647 mV, which is why they stay. Leaving out the decoder alone gives the same
-differences as the reduce entry, which also leaves out the 40 devices of the level shifters.
+differences as the study's own reduction, which also leaves out the 40 devices of the level shifters.
 
 ### What was not run
 
