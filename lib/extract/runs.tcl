@@ -14,8 +14,9 @@ namespace eval ::anvil::extract {
     variable iv_step_volts_driver 0.02
 
     # C_comp ramp: 1 ns from 0 to Vcc after 0.1 ns at 0 V, 5 ps steps, and 0.1 ns at the top. The
-    # operating point holds the pad still at 0 V, so the 2 ns that the ramp once waited and the
-    # 1 ns after it changed C_comp of gpiov2_output by 2e-10 of its value, at twice the cost.
+    # operating point holds the pad still at 0 V, and the 2 ns that the ramp once waited and the
+    # 1 ns after it changed no C_comp by more than 2e-10 of its value, at twice the cost
+    # (reports/ci_budget.md).
     variable ccomp_start 0.1e-9
     variable ccomp_ramp 1e-9
     variable ccomp_tail 0.1e-9
