@@ -276,7 +276,7 @@ Findings of the reading of the third review's changes
        fits, and an unmet budget stands in the pending list with its projection.
      - tests ``sim-cores-ignore-openmp``, ``sim-cores-under-signoff``, ``sim-cores-anvil-jobs``
        and ``driver-pool-stage-at-once``; ``reports/ci_budget.md`` from a pinned two-core run
-       with the default pool
+       with the default pool; the unmet budget stands in the pending list as ``ci:budget``
    * - 25
      - The six-fixture self-fit passes a weak driver trivially and cannot run on an open-drain
        driver, whose Ku is not solvable.
