@@ -1,4 +1,4 @@
-# anvil check: every finding of the reader on any IBIS file.
+# anvil check: every finding of the reader and of the QA rules on any IBIS file.
 
 namespace eval ::anvil::qa {}
 
@@ -7,8 +7,12 @@ proc ::anvil::qa::check_file {path {display ""}} {
         set display $path
     }
     set result [::anvil::ibis::parse $path $display]
-    set findings [lsort -command ::anvil::qa::by_line [dict get $result findings]]
+    set findings [dict get $result findings]
     set refused [dict get $result refused]
+    if {$refused eq ""} {
+        lappend findings {*}[model_findings [dict get $result data] $display]
+    }
+    set findings [lsort -command ::anvil::qa::by_line $findings]
     if {$refused ne ""} {
         lappend findings $refused
     }

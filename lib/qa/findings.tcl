@@ -32,6 +32,14 @@ namespace eval ::anvil::qa {
         reference           {ERROR   "define the name in the file or correct the reference"}
         reserved_word       {ERROR   "rename it, the word is reserved"}
         end                 {ERROR   "end the file with [End] and nothing after it"}
+        vcc_unknown         {ERROR   "give [Voltage Range] or the reference keywords a number in every column"}
+        coverage            {WARNING "sweep the table over the whole range"}
+        zero_at_reference   {ERROR   "write the table on the voltage from its own reference, Vcc less the pad voltage for a pullup"}
+        monotonic           {WARNING "remove the fall, or check how the clamps were subtracted"}
+        absurd_clamp        {ERROR   "check the unit and multiplier of the clamp currents"}
+        clamp_counted_twice {ERROR   "subtract the clamp currents from the driver table"}
+        clamp_subtracted_wrongly {ERROR "subtract each clamp current once, with its own sign"}
+        corner_order        {ERROR   "put the weakest and slowest data in Min and the strongest and fastest in Max"}
     }
 }
 
