@@ -29,16 +29,16 @@ extract: netlist
 assemble: extract
 	for file in $(FILES); do $(STAGE) assemble-$$file $(ANVIL) assemble $$file || exit 1; done
 
-# our own files must give no finding at all, so an empty list is required, not only exit 0
+# The release files must give no finding at all, so an empty list is required, not only exit 0.
+# The working files keep every finding in build/check/work/, and each must stand in the pending
+# row of its model and corner.
 check: assemble
 	mkdir -p build/check/work
 	for file in $(FILES); do \
-		for folder in "" work/; do \
-			path=build/ibis/$$folder$$file; \
-			json=build/check/$$folder$${file%.ibs}.json; \
-			$(ANVIL) check --json $$path > $$json || { cat $$json; exit 1; }; \
-			test "$$(cat $$json)" = "[]" || { $(ANVIL) check $$path; echo "make: findings on $$path"; exit 1; }; \
-		done; \
+		$(ANVIL) check --json build/ibis/$$file > build/check/$${file%.ibs}.json || { cat build/check/$${file%.ibs}.json; exit 1; }; \
+		test "$$(cat build/check/$${file%.ibs}.json)" = "[]" || { $(ANVIL) check build/ibis/$$file; echo "make: findings on build/ibis/$$file"; exit 1; }; \
+		$(ANVIL) check --json build/ibis/work/$$file > build/check/work/$${file%.ibs}.json || test $$? = 1 || exit 1; \
+		$(ANVIL) check --listed build/ibis/work/$$file > build/check/work/$${file%.ibs}.txt || { cat build/check/work/$${file%.ibs}.txt; echo "make: findings on build/ibis/work/$$file that signoff/pending does not list"; exit 1; }; \
 	done
 
 # tests that read what make has just built; the disabled playback's test reads signoff's runs

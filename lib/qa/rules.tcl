@@ -61,6 +61,16 @@ proc ::anvil::qa::model_context {model display} {
     set name [dict get $model name]
     set context [dict create file $display model $name line [dict get $model line] vcc_finding "" references {}]
     set lines [expr {[dict exists $model lines] ? [dict get $model lines] : {}}]
+    # a driver table is judged against both driver references, a clamp against both clamp references
+    set present {}
+    if {[dict exists $model iv]} {
+        foreach table [dict get $model iv] {
+            switch -- [dict get $table keyword] {
+                Pullup - Pulldown {lappend present Pullup Pulldown}
+                {POWER Clamp} - {GND Clamp} {lappend present {POWER Clamp} {GND Clamp}}
+            }
+        }
+    }
     set missing {}
     foreach {corner column} $corner_columns {
         set range [corner_value $model voltage_range $column]
@@ -73,7 +83,7 @@ proc ::anvil::qa::model_context {model display} {
             if {$value eq ""} {
                 set value [expr {$side eq "low" ? 0.0 : $range}]
             }
-            if {$value eq ""} {
+            if {$value eq "" && $keyword in $present} {
                 lappend missing "\[$keyword\] at $corner"
             }
             dict set references $keyword $value
@@ -82,7 +92,7 @@ proc ::anvil::qa::model_context {model display} {
     }
     if {[llength $missing] > 0} {
         dict set context vcc_finding [model_finding $context [dict get $model line] vcc_unknown \
-            "\[Model\] $name" "no Vcc for [join [lsort -unique $missing] {, }]" \
+            "\[Model\] $name" "no Vcc for [join $missing {, }]" \
             "\[Voltage Range\] or the reference keywords in every column"]
     }
     return $context
