@@ -1,5 +1,5 @@
 # Findings on the working file's listed models against signoff/pending. The row ibis:MODEL/CORNER
-# names each finding of that model and column as "RULE on [KEYWORD]" in its reason, so that what the
+# names each finding of that model and column as "RULE on KEYWORD" in its reason, so that what the
 # rules find on a listed model stands in the list with its measured value.
 
 # {listed unlisted stale}: findings that a row names, findings that none names, and the names in
@@ -12,7 +12,7 @@ proc ::anvil::qa::listed_split {findings rows} {
         if {![regexp {^ibis:([^/]+)/(\S+)$} $key -> model corner]} {
             continue
         }
-        foreach {whole rule keyword} [regexp -all -inline {(\w+) on (\[[^\]]+\])} $reason] {
+        foreach {whole rule keyword} [regexp -all -inline {(\w+) on (\[[^\]]+\]|[^\s,;]+)} $reason] {
             if {$rule in $model_rules} {
                 dict set names [list $model $corner $rule $keyword] $key
             }
