@@ -1,9 +1,9 @@
 # anvil check
 
 `anvil check FILE...` reads any IBIS file of version 1.1 to 4.2, ours or a supplier's, and
-reports every syntax and limit finding with its line, so that a signal-integrity engineer can
-mend the file or ask its author to. The QA rules of the architecture come later and will use the
-same finding format.
+reports every syntax and limit finding with its line, and then the findings of the QA rules of the
+validation method on every model, so that a signal-integrity engineer can mend the file or ask its
+author to.
 
 ## Design
 
@@ -59,6 +59,61 @@ A unit text that is not the column's own is a warning rather than an error, beca
 is still read. It matters because a mistyped multiplier then reads as 1, as in `-48.93xA`,
 which reads as -48.93 A.
 
+## QA rules
+
+The rules of the validation method (JEDEX 2004 IBIS Workshop, "A Validation Methodology" and
+"Common Problems") run on every [Model] of a file that could be read, after the syntax pass. Each
+rule judges the Typ, Min and Max columns apart, each against its own Vcc. A column's Vcc is the
+reference keyword of the table ([Pullup Reference], [POWER Clamp Reference] and so on) less the
+reference of the opposite rail, and [Voltage Range] where a reference is not given, with 0 V for
+the ground side. NA in a Min or Max column of [Voltage Range] or of a reference takes the Typ value.
+A model whose Vcc cannot be found gets one `vcc_unknown` finding and no other. Rows with NA are
+passed over inside a column, as a simulator does, and no column is extrapolated. A column that a
+rule cannot read (all NA, a falling voltage, a needed point outside its span) gives a finding of
+that rule whose measured value says "not judged" and why, never a silent pass. [Submodel] blocks
+are not judged.
+
+| rule | severity | measured | limit |
+|---|---|---|---|
+| coverage | WARNING | voltage span of each I-V table in its own axis | -Vcc to 2Vcc for [Pullup] and [Pulldown], -Vcc to Vcc for [GND Clamp], -Vcc to 0 V for [POWER Clamp] (pad voltage Vcc to 2Vcc), 1 mV short allowed at each end |
+| zero_at_reference | ERROR | current of [Pullup] and [Pulldown] at 0 V of their own axis | at most 1 uA or 0.1 percent of the column's largest current |
+| monotonic | WARNING | total current of each state as the pad voltage rises, I_dn, I_up and I_rcvr as the workshop sums them | never falls by more than 1 uA between neighbouring points |
+| absurd_clamp | ERROR | largest current of each clamp column | at most 100 A |
+| clamp_counted_twice | ERROR | [Pulldown] over [GND Clamp] at -Vcc, [Pullup] over [POWER Clamp] at -Vcc of its axis (pad voltage 2Vcc) | below 0.5 |
+| clamp_subtracted_wrongly | ERROR | driver current beyond its rail wherever that rail's clamp carries more than 1 uA | the clamp's sign, and no larger in size than driver and clamps together |
+| corner_order | ERROR | current of [Pullup] and [Pulldown] at each column's Vcc/2, 20 to 80 percent edge time of each V-t table, dV/dt of [Ramp] | Min weakest and slowest, Typ, Max strongest and fastest, Min against Typ and Typ against Max |
+
+The limits are the starting values of the project's specification (the architecture's QA rules
+table). Where the validation method leaves a choice, the rule's comment says which was taken. The
+clamps are held to the half of the range where each conducts. The total current of a state is
+summed at the row voltages of its tables, inside the range that all of them cover. The edge time is
+measured on each column's own swing from its first to its last value, at the first crossing of the
+20 and 80 percent levels, which is the span on which [Ramp] is defined. The clamp ratio measured on
+our typ gpiov2 pad is 0.024 at -Vcc and 0.014 at 2Vcc.
+
+## Findings on our own files
+
+`make` requires the release files to give no finding at all. The working files keep every model,
+listed or not. Their findings go to `build/check/work/`, and `anvil check --listed` then requires
+each to stand in the pending row of its model and column, `ibis:MODEL/CORNER`, as "RULE on KEYWORD"
+with its measured value. It exits 1 on a finding that no row names, and on a row that names a
+finding the rules no longer raise. So nothing found on a listed model is hidden, and a row is
+removed once its finding is gone. `reports/check/sky130_fd_io.md` gives the findings on our files
+and their cause.
+
+Three planted faults of signoff's fault check act in assemble, after its identity and threshold
+checks, so that the rule and not assemble refuses the model. Each rebuilds the working file from
+the clean runs and runs `anvil check --listed` on it.
+
+| fault | patch | finding |
+|---|---|---|
+| `pullup_ground_referenced` | the pullup written on the pad voltage | `zero_at_reference` on [Pullup] |
+| `clamp_in_pulldown` | the GND clamp current left in the pulldown | `clamp_counted_twice` on [Pulldown] |
+| `min_max_exchanged` | the Min and Max columns of every table and of [Ramp] exchanged | `corner_order` on [Pulldown] |
+
+`reports/check/fixtures.md` gives the findings of the rules on the third-party fixtures, with the
+false alarms, each kept as a listed case of `tests/qa_iv.test`.
+
 ## Readings of the keyword table
 
 The versions come from IBIS Evolution (IBIS, Package, Electrical Board Description), July 2006,
@@ -86,7 +141,9 @@ Section 4), are cited by section only.
 
 ## Tests
 
-`tests/reader.test` holds a case at and just past each limit for each version column,
+`tests/qa.test` covers the rules' framework and the listed findings, `tests/qa_iv.test` the I-V
+rules and `tests/qa_corner.test` the corner order, each rule with a case just past its limit and
+one just inside it. `tests/reader.test` holds a case at and just past each limit for each version column,
 `tests/writer.test` the writer's refusals for the same limits, and `tests/check.test` the
 command, its exit codes and the committed findings of the twelve public fixtures in
 `tests/fixtures/ibis/`. `tests/corpus.test` damages our own file and the fixtures in 803 ways
