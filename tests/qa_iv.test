@@ -60,6 +60,10 @@ test qa-iv-coverage-no-tables {a model without I-V tables is one finding, a Seri
     list [judge coverage.ibs no_tables coverage] [judge coverage.ibs series coverage]
 } -result {{{49 {} {[Model] no_tables} {no I-V tables}}} {}}
 
+listed_miss qa-iv-coverage-submodel {a Terminator whose [Pulldown] and [Pullup] are in its Bus_hold submodel has its I-V tables} {
+    judge submodel.ibs terminator coverage
+} {}
+
 # zero_at_reference
 
 test qa-iv-zero-inside {0.49mA at 0V passes against 0.1% of 0.5A, the largest first or last} -body {
@@ -114,10 +118,9 @@ test qa-iv-monotonic-summed-fall {a fall of [POWER Clamp] is found on the pad vo
     judge monotonic.ibs summed_fall monotonic
 } -result {{109 typ {[POWER Clamp]} {I_rcvr falls 0.05A from 3.9V to 4.3V of the pad}}}
 
-test qa-iv-monotonic-half-clamps {clamps that share no range of the pad are a finding of each state, not a pass} -body {
-    # in the Max column the [POWER Clamp] begins at 3.6009V of the pad, after the [GND Clamp] ends
-    judge coverage.ibs inside monotonic
-} -result {{7 max {[Model] inside} {not judged: I_dn Max column, its tables share no range of the pad voltage ([GND Clamp] -3.5991V to 3.5991V, [POWER Clamp] 3.6009V to 7.1991V, [Pulldown] -3.5991V to 7.1991V)}} {7 max {[Model] inside} {not judged: I_up Max column, its tables share no range of the pad voltage ([GND Clamp] -3.5991V to 3.5991V, [POWER Clamp] 3.6009V to 7.1991V, [Pullup] -3.6V to 7.2V)}} {7 max {[Model] inside} {not judged: I_rcvr Max column, its tables share no range of the pad voltage ([GND Clamp] -3.5991V to 3.5991V, [POWER Clamp] 3.6009V to 7.1991V)}}}
+listed_miss qa-iv-monotonic-half-clamps {clamps swept over the halves that coverage accepts are summed and judged} {
+    judge half_clamps.ibs half_clamps monotonic
+} {}
 
 # absurd_clamp
 
@@ -150,6 +153,10 @@ test qa-iv-twice-between-inside {a ratio interpolated at -Vcc between two rows, 
 test qa-iv-twice-row {[Pullup] against [POWER Clamp] on a row at -Vcc: 0.51 is a finding, 0.49 passes} -body {
     list [judge twice.ibs row_past clamp_counted_twice] [judge twice.ibs row_inside clamp_counted_twice]
 } -result {{{43 typ {[Pullup]} {0.51, 0.051A against [POWER Clamp] 0.1A at -3.3V}}} {}}
+
+listed_miss qa-iv-twice-reverse-pullup {a [Pullup] that conducts above the supply, where the [POWER Clamp] carries only leakage, counts no clamp twice} {
+    judge reverse_pullup.ibs reverse_pullup clamp_counted_twice
+} {}
 
 # clamp_subtracted_wrongly
 
@@ -206,6 +213,10 @@ test qa-iv-vcc-unknown {a model without a Vcc is one vcc_unknown finding, and no
 test qa-iv-no-span {a supply span of 0V is a finding, not a pass} -body {
     judge columns.ibs no_span coverage
 } -result {{53 typ {[Pulldown]} {not judged: [Pulldown] Typ column, its supply span is 0V}} {53 min {[Pulldown]} {not judged: [Pulldown] Min column, its supply span is 0V}} {53 max {[Pulldown]} {not judged: [Pulldown] Max column, its supply span is 0V}}}
+
+listed_miss qa-iv-falling-voltages {a table written from high voltage to low is judged as if it rose} {
+    framework_findings falling.ibs falling
+} {}
 
 # an input pad of our own shape
 
