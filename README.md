@@ -13,7 +13,8 @@ A fresh machine needs two commands in a clone of this repository:
     make test     # the tests; the last line is "N passed, N failed"
 
 `make` writes the release IBIS files to `build/ibis/` and every built model to
-`build/ibis/work/`, and requires `anvil check` to find nothing in either. The committed copies
+`build/ibis/work/`. It requires `anvil check` to find nothing in the release files, and each finding
+in the working files to stand in the pending row of its model. The committed copies
 are under `ibis/`, and signoff holds them equal to the files just built. `.ci/run` installs
 what is missing, runs `make test`, `make` and `make plots`, and prints `signoff/pending`.
 
@@ -44,7 +45,7 @@ whole, in name order.
 | `bin/anvil modes CELL` | `build/netlist/CELL.modes`, the functions of the found ports in `build/netlist/CELL.pins`, and the drive-mode, slew-control and input-buffer sections of `reports/netlist/CELL.md` |
 | `bin/anvil extract MODEL... ?--corner NAME?` | runs in `build/runs/KIND-KEY/` and each model's index of them in `build/index/MODEL.tcl`; the models' runs go to the pool together; `--corner` re-extracts one corner of a driver model and keeps the others and the shared V-t stop time from the index |
 | `bin/anvil assemble FILE` | `build/ibis/work/FILE`, `build/ibis/FILE` and `reports/ibis/FILE.md` |
-| `bin/anvil check ?--json? FILE...` | the findings on any IBIS file, one a line (`doc/check.md`); `make` keeps them in `build/check/` |
+| `bin/anvil check ?--json \| --listed? FILE...` | the syntax and QA rule findings on any IBIS file, one a line (`doc/check.md`); `--listed` passes the findings that `signoff/pending` names; `make` keeps them in `build/check/` |
 | `bin/anvil playback FILE MODEL ?--corner NAME? ?--fixtures? ?--judge?` | the playback figures, `build/playback/CELL/CORNER.md` and `.runs`; `--fixtures` plays a driver on its own two 50 ohm fixtures, and `--judge` exits 1 with a line for each model and corner past a bound |
 | `bin/anvil signoff-check build/signoff/anvil` | nothing; fails when the pending list disagrees with signoff's run |
 
@@ -71,4 +72,6 @@ there, and a cell with several names its [Model Selector], whose rows list the m
 A listed model misses the playback bounds at some corner. It is left out of the release file and
 stands in `signoff/pending` with its figures, and `build/ibis/work/` keeps it with its selector
 row. The 3-state and Output models share every run, because their pin settings agree.
-The QA rules and most planted faults are not built yet and stand in `signoff/pending`.
+The QA rules on the I-V tables and the corner order are built, with three of the planted faults.
+The rules on the V-t tables and [Ramp] and the other three assemble faults are not built yet and
+stand in `signoff/pending`.
