@@ -13,8 +13,9 @@ proc write_case {case text} {
     return $path
 }
 
+# The reader's findings; the QA rules have suites of their own
 proc findings_of {path {rules {}}} {
-    set result [::anvil::qa::check_file $path [file tail $path]]
+    set result [::anvil::qa::syntax_findings $path [file tail $path]]
     set found {}
     foreach finding [dict get $result findings] {
         if {[llength $rules] == 0 || [dict get $finding rule] in $rules} {
@@ -152,8 +153,8 @@ test reader-later-keyword-note {a 5.0 keyword in a 5.0 file is a note, and its b
 
 test reader-later-version-exit {a 5.0 file with only notes checks with exit 0} -body {
     set path [write_case later50 [case_text 5.0 extra {{[Algorithmic Model]} {Executable a b c} {[End Algorithmic Model]}}]]
-    lassign [::anvil::qa::check_files [list $path] [list later50]] code findings
-    list $code [lsort -unique [lmap finding $findings {dict get $finding severity}]]
+    set findings [dict get [::anvil::qa::syntax_findings $path later50] findings]
+    list [::anvil::qa::exit_code 0 $findings] [lsort -unique [lmap finding $findings {dict get $finding severity}]]
 } -result {0 NOTE}
 
 test reader-unknown-keyword {an unknown keyword in a 4.2 file is an error and its rows are passed over} -body {
@@ -235,7 +236,7 @@ test reader-not-a-number {a value that is not a number is an error at its line a
     lset lines [expr {$first - 1}] "-3.3 -0.1 1.q5 NA"
     lset lines [expr {$second - 1}] "-3.2x8 -0.1 NA NA"
     set path [write_case number [join $lines \n]]
-    set result [::anvil::qa::check_file $path]
+    set result [::anvil::qa::syntax_findings $path]
     set model [lindex [dict get [dict get [::anvil::ibis::parse $path] data] models] 0]
     list [lmap finding [dict get $result findings] {list [dict get $finding rule] [dict get $finding line] [dict get $finding column]}] \
         [llength [dict get [lindex [dict get $model iv] 0] rows]] $first $second
@@ -441,7 +442,7 @@ test reader-non-ascii {a character outside ASCII is an error at its column} -bod
     set channel [open $path wb]
     puts -nonewline $channel [encoding convertto utf-8 $text]
     close $channel
-    set result [::anvil::qa::check_file $path]
+    set result [::anvil::qa::syntax_findings $path]
     lmap finding [dict get $result findings] {list [dict get $finding rule] [dict get $finding line] [dict get $finding column]}
 } -result {{ascii 5 23}}
 

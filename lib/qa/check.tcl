@@ -3,13 +3,22 @@
 namespace eval ::anvil::qa {}
 
 proc ::anvil::qa::check_file {path {display ""}} {
+    return [file_findings $path $display 1]
+}
+
+# The reader's findings alone, as the syntax pass gives them
+proc ::anvil::qa::syntax_findings {path {display ""}} {
+    return [file_findings $path $display 0]
+}
+
+proc ::anvil::qa::file_findings {path display rules} {
     if {$display eq ""} {
         set display $path
     }
     set result [::anvil::ibis::parse $path $display]
     set findings [dict get $result findings]
     set refused [dict get $result refused]
-    if {$refused eq ""} {
+    if {$refused eq "" && $rules} {
         lappend findings {*}[model_findings [dict get $result data] $display]
     }
     set findings [lsort -command ::anvil::qa::by_line $findings]
@@ -40,11 +49,12 @@ proc ::anvil::qa::check_files {paths displays} {
             set refused 1
         }
     }
-    set code 0
+    list [exit_code $refused $findings] $findings
+}
+
+proc ::anvil::qa::exit_code {refused findings} {
     if {$refused} {
-        set code 2
-    } elseif {[lsearch -exact [lmap finding $findings {dict get $finding severity}] ERROR] >= 0} {
-        set code 1
+        return 2
     }
-    list $code $findings
+    return [expr {[lsearch -exact [lmap finding $findings {dict get $finding severity}] ERROR] >= 0}]
 }

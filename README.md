@@ -37,6 +37,16 @@ side. The OpenMP variables do not change it, although signoff sets `OMP_NUM_THRE
 commands it runs. `make test` runs as many test suites side by side and prints the output of each
 whole, in name order.
 
+## What CI costs
+
+On a clean clone of commit b392b16, on an Intel Xeon at 2.00 GHz, `.ci/run` took 69 minutes on
+two cores (`taskset -c 0,1`), of which `make` took 65, and 134.9 CPU minutes. On all eight cores
+it took 30 minutes, of which `make` took 27, and 160.6 CPU minutes, because the same runs take
+more CPU time with every core busy. Projected to the slowest host measured, CI on two cores takes
+78 minutes, past the 60 that the specification allows, so the budget stands in `signoff/pending`
+as `ci:budget`. `reports/ci_budget.md` gives the figures per stage and how they are measured, and
+`tclsh scripts/ci_budget.tcl` prints them for the last build.
+
 ## Stages
 
 | command | writes |

@@ -64,6 +64,14 @@ this issue. The after run is commit b392b16. Its figures are those of the before
 last digit of every playback report row and every table of the working IBIS file
 (`tclsh studies/ci_cuts/compare.tcl BEFORE AFTER`).
 
+## On eight cores
+
+The same commit b392b16, run by `time .ci/run` on a clean clone with an empty HOME and all eight
+cores of the same host, took 30.2 minutes (1814 s), of which `make` took 26.8 minutes (1608 s),
+and 160.6 minutes of user and system CPU. The runs of each stage took more CPU time than on two
+cores, the extraction 60.1 CPU minutes in ngspice against 40.0, so CPU minutes measured on a busy
+host overstate the work.
+
 ## Projection to the slowest host
 
 The projected wall time is the wall time of the run times 925 s over the CPU time of the
