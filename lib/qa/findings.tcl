@@ -40,6 +40,14 @@ namespace eval ::anvil::qa {
         clamp_counted_twice {ERROR   "subtract the clamp currents from the driver table"}
         clamp_subtracted_wrongly {ERROR "subtract each clamp current once, with its own sign"}
         corner_order        {ERROR   "put the weakest and slowest data in Min and the strongest and fastest in Max"}
+        transition_points   {WARNING "add rows between 20 and 80 percent of the swing"}
+        load_line_end_point {ERROR   "check the I-V tables, the fixture and the V-t table against each other"}
+        flat_end_slope      {WARNING "extend the table until the waveform has settled"}
+        direction           {ERROR   "put the rising table under [Rising Waveform] and the falling one under [Falling Waveform]"}
+        vmeas_crossing      {ERROR   "check the table for ring-back or a wrong edge through Vmeas"}
+        settling            {WARNING "extend the table so that it ends well after the waveform has settled"}
+        common_start        {ERROR   "start every V-t table of the model at the same time"}
+        ramp_consistency    {ERROR   "measure [Ramp] on the same waveform as the V-t table into R_load"}
     }
 }
 

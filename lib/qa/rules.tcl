@@ -7,7 +7,8 @@ namespace eval ::anvil::qa {
     # each rule is the proc ::anvil::qa::rule::NAME {model context}, run in this order
     variable model_rules {
         coverage zero_at_reference monotonic absurd_clamp clamp_counted_twice
-        clamp_subtracted_wrongly corner_order
+        clamp_subtracted_wrongly corner_order transition_points load_line_end_point
+        flat_end_slope direction vmeas_crossing settling common_start ramp_consistency
     }
     variable corner_columns {typ 1 min 2 max 3}
     variable corner_titles {typ Typ min Min max Max}
