@@ -51,7 +51,8 @@ proc ::anvil::qa::wave_points {waveform corner} {
     set rows [dict get $waveform rows]
     set row_lines [dict get $waveform row_lines]
     if {[llength $rows] < 2} {
-        return [list error "the table has [llength $rows] row[expr {[llength $rows] == 1 ? "" : "s"}], and a swing needs two"]
+        set count [expr {[llength $rows] == 1 ? "one row" : "no rows"}]
+        return [list error "the table has $count, and a swing needs two"]
     }
     set values [lmap row $rows {lindex $row $column}]
     if {[llength [lsearch -all -exact -nocase -not $values NA]] == 0} {
@@ -479,8 +480,11 @@ proc ::anvil::qa::rule::ramp_consistency {model context} {
             }
             lassign [::anvil::qa::ramp_slew $ramp $edge $corner] status ramp_value
             if {$status ne "ok"} {
+                if {[string first [::anvil::qa::column_title $corner] $ramp_value] < 0} {
+                    set ramp_value "[::anvil::qa::column_title $corner], $ramp_value"
+                }
                 lappend findings [::anvil::qa::model_finding $context $line ramp_consistency $name \
-                    "not judged: [::anvil::qa::column_title $corner], $ramp_value" $limit $corner]
+                    "not judged: $ramp_value" $limit $corner]
                 continue
             }
             lassign [::anvil::qa::read_wave $context ramp_consistency $waveform $corner $limit] \
