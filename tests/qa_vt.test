@@ -188,6 +188,10 @@ test qa-vt-na {NA in the last row of a column is a finding, NA between numbers i
 
 # files
 
+listed_miss qa-vt-ramp-open-drain {an open drain whose tables are both taken into 50 ohm to Vcc has its [Ramp] compared with them} {
+    judge open_drain.ibs drain ramp_consistency
+} {}
+
 test qa-vt-release-file {our release file raises none of the seven rules} -body {
     framework_findings [file join $::anvil::root ibis sky130_fd_io.ibs] ""
 } -result {}
