@@ -156,6 +156,55 @@ test first-crossing-missing-direction {only the other direction is an error} -bo
     ::anvil::tables::first_crossing {0.0 1.0 2.0} {0.1 0.7 0.6} 0.5 falling
 } -returnCodes error -result {no falling crossing of level 0.5}
 
+# band passages: the band holds every value within 1 mV of the level on either side
+
+proc rounded_passages {passages} {
+    lmap passage $passages {list [format %.4f [lindex $passage 0]] [lindex $passage 1]}
+}
+
+test band-passages-clean {a clean edge passes once, at its crossing} -body {
+    set passages [::anvil::tables::band_passages {*}$up_then_down 0.5]
+    set crossings [::anvil::tables::crossings {*}$up_then_down 0.5]
+    list [llength $passages] [expr {$passages eq $crossings}]
+} -result {2 1}
+
+test band-passages-dwell {a dwell that crosses the level inside the band is one passage, at its last time at the level} -body {
+    # in at 0.499 V at 1, over and under the level, out at 0.5015 V at 5: the level is last met at 4.25
+    rounded_passages [::anvil::tables::band_passages {0 1 2 3 4 5 6} {0.4 0.499 0.5005 0.4995 0.4995 0.5015 0.6} 0.5]
+} -result {{4.2500 rising}}
+
+test band-passages-dwell-far-side {a dwell on the far side of the level is timed where it reached the level} -body {
+    rounded_passages [::anvil::tables::band_passages {0 1 2 3 4} {0.4 0.4995 0.5005 0.5005 0.6} 0.5]
+} -result {{1.5000 rising}}
+
+test band-passages-ring-back {a ring-back that leaves the band and re-enters it passes three times} -body {
+    rounded_passages [::anvil::tables::band_passages {0 1 2 3 4} {0.4 0.6 0.45 0.6 0.6} 0.5]
+} -result {{0.5000 rising} {1.6667 falling} {2.3333 rising}}
+
+test band-passages-touch {a ring-back that crosses the level inside the band is no passage} -body {
+    rounded_passages [::anvil::tables::band_passages {0 1 2 3 4} {0.4 0.6 0.4995 0.6 0.6} 0.5]
+} -result {{0.5000 rising}}
+
+test band-passages-band-edge {a value 1 mV from the level is inside the band} -body {
+    list [::anvil::tables::band_passages {0 1 2} {0.4 0.501 0.501} 0.5] \
+        [llength [::anvil::tables::band_passages {0 1 2} {0.4 0.5011 0.5011} 0.5]]
+} -result {{} 1}
+
+test band-passages-resting {samples resting on the level pass at the last of them} -body {
+    ::anvil::tables::band_passages {0.0 1.0 2.0 3.0} {0.9 0.5 0.5 0.1} 0.5
+} -result {{2.0 falling}}
+
+test band-passages-start-inside {a waveform that starts inside the band has no passage until it has left it} -body {
+    ::anvil::tables::band_passages {0 1 2 3} {0.5 0.6 0.4 0.4} 0.5
+} -result {{1.5 falling}}
+
+test edge-passages-window {passages of one direction inside the window, and none an error} -body {
+    set times {0 1 2 3 4 5}
+    set values {0.4 0.6 0.4 0.6 0.4 0.6}
+    list [::anvil::tables::edge_passages $times $values 0.5 rising 1.0 5.0] \
+        [catch {::anvil::tables::edge_passages $times $values 0.5 rising 4.6} message] $message
+} -result {{2.5 4.5} 1 {no rising crossing of level 0.5 at or after 4.6 that passes the band of 1 mV on either side}}
+
 # point selection
 
 proc grid {count} {

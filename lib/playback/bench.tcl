@@ -122,7 +122,7 @@ proc ::anvil::playback::receiver_figures {name part done} {
     dict for {load sides} $waves {
         foreach {edge direction start stop} [list rising rising $rise $fall falling falling $fall [dict get $edges end]] {
             set crossing [crossing_ratio [dict get $sides transistor] [dict get $sides behavioral] \
-                $level $direction [expr {$start + $half}] $start]
+                $level $direction [expr {$start + $half}] $start $stop]
             set voltage [voltage_error [dict get $sides transistor] [dict get $sides behavioral] \
                 $start $stop [dict get $settings sample]]
             lappend rows [dict create load $load edge $edge crossing $crossing voltage $voltage]

@@ -6,17 +6,32 @@ namespace eval ::anvil::playback {
     variable crossing_floor 2e-12
 }
 
-# Crossing error of one edge over its bound; times are taken from the source's 50 percent point
-proc ::anvil::playback::crossing_ratio {reference model level direction reference_time after} {
+# Crossing error of one edge over its bound; times are taken from the source's 50 percent point.
+# The band passages of the edge's direction at or after the time after, and before the time until
+# when it is given, are compared first against first and last against last, and the larger ratio
+# is returned with the figures of its pair. The pair is named only when each waveform passes once.
+proc ::anvil::playback::crossing_ratio {reference model level direction reference_time after {until ""}} {
     variable crossing_share
     variable crossing_floor
-    lassign $reference times volts
-    set transistor [expr {[::anvil::tables::first_crossing $times $volts $level $direction $after] - $reference_time}]
-    lassign $model times volts
-    set behavioral [expr {[::anvil::tables::first_crossing $times $volts $level $direction $after] - $reference_time}]
-    set bound [expr {max($crossing_share * abs($transistor), $crossing_floor)}]
-    return [dict create ratio [expr {abs($behavioral - $transistor) / $bound}] \
-        transistor $transistor behavioral $behavioral bound $bound]
+    foreach side {transistor behavioral} wave [list $reference $model] {
+        lassign $wave times volts
+        set passages($side) [::anvil::tables::edge_passages $times $volts $level $direction $after $until]
+    }
+    set single [expr {[llength $passages(transistor)] == 1 && [llength $passages(behavioral)] == 1}]
+
+    set result ""
+    foreach pair {first last} index {0 end} {
+        set transistor [expr {[lindex $passages(transistor) $index] - $reference_time}]
+        set behavioral [expr {[lindex $passages(behavioral) $index] - $reference_time}]
+        set bound [expr {max($crossing_share * abs($transistor), $crossing_floor)}]
+        set ratio [expr {abs($behavioral - $transistor) / $bound}]
+        if {$result eq "" || $ratio > [dict get $result ratio]} {
+            set result [dict create ratio $ratio transistor $transistor behavioral $behavioral bound $bound \
+                passage [expr {$single ? "only" : $pair}] \
+                passages [list [llength $passages(transistor)] [llength $passages(behavioral)]]]
+        }
+    }
+    return $result
 }
 
 # Largest |transistor - model| in mV over samples every step, with the samples' differences

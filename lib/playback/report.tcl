@@ -13,13 +13,14 @@ proc ::anvil::playback::made_by {command} {
 
 # Table, worst figures and error histogram of one part of a model
 proc ::anvil::playback::part_text {result edges} {
-    set text "\n| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) |\n"
-    append text "|---|---|---|---|---|---|---|---|---|\n"
+    set text "\n| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) | passage |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|\n"
     set all {}
     foreach row [dict get $result rows] {
         set crossing [dict get $row crossing]
         set voltage [dict get $row voltage]
         set point [expr {[dict exists $row point] ? [dict get $row point] : "pad"}]
+        set passage [expr {$crossing eq "" ? "" : [dict get $crossing passage]}]
         if {$crossing eq ""} {
             set crossingText "not measured | | | |"
         } else {
@@ -28,7 +29,7 @@ proc ::anvil::playback::part_text {result edges} {
                 [format %.3f [dict get $crossing ratio]] |"
         }
         append text "| [dict get $row load] | [dict get $row edge] | $point | $crossingText\
-            [format %.2f [dict get $voltage error_mv]] | [format %.3f [expr {[dict get $voltage time] * 1e9}]] |\n"
+            [format %.2f [dict get $voltage error_mv]] | [format %.3f [expr {[dict get $voltage time] * 1e9}]] | $passage |\n"
         lappend all {*}[dict get $voltage differences]
     }
     set ratio [dict get $result crossing_ratio]
@@ -56,6 +57,9 @@ proc ::anvil::playback::report_text {cornerName cell figures released command} {
     append text "The same source or input edge drove the transistor pad and the behavioral model on each load,\n"
     append text "and the voltages were compared every [format %g [expr {[dict get $settings sample] * 1e12}]] ps from the start of each edge.\n"
     append text "A crossing ratio is the Vmeas crossing error over the larger of 5 percent of the transistor's time and 2 ps.\n"
+    append text "A crossing counts only where the waveform passes from one side of the band of 1 mV around Vmeas to the other,\n"
+    append text "at the last time at Vmeas before it leaves the band. The first passages of the two waveforms are compared,\n"
+    append text "and so are the last, and the passage column names the pair with the larger ratio (only where each passes once).\n"
     dict for {model result} $figures {
         set status [expr {$model in $released ? "in the release file" : "left out of the release file"}]
         append text "\n## $model ($status)\n"
