@@ -100,6 +100,85 @@ test playback-crossing-none {a model that never crosses is an error, not a ratio
     ::anvil::playback::crossing_ratio [ramp 0 200e-12 0.0 2.0] [ramp 0 200e-12 0.0 0.5] 1.0 rising 0.0 0.0
 } -returnCodes error -match glob -result {no rising crossing*}
 
+# crossing ratio on band passages
+# A waveform of straight pieces through {time volts ...}, sampled every 2 ps to 3 ns
+proc pwl_wave {points} {
+    set times {}
+    for {set k 0} {$k <= 1500} {incr k} {
+        lappend times [expr {$k * 2e-12}]
+    }
+    list $times [::anvil::tables::resample [dict keys $points] [dict values $points] $times]
+}
+
+# The ratio of the first crossings, as it was read before the band passages
+proc first_crossing_ratio {reference model level direction} {
+    set times {}
+    foreach wave [list $reference $model] {
+        lappend times [::anvil::tables::first_crossing {*}$wave $level $direction 0.0]
+    }
+    lassign $times transistor behavioral
+    expr {abs($behavioral - $transistor) / max(0.05 * $transistor, 2e-12)}
+}
+
+# A falling edge into the band that dwells at 1.5 V - 0.05 mV or + 0.05 mV from 1.94 ns and is
+# pulled through 1.5 V at 2.12 ns. The dip below returns above the level before the pull, as the
+# reference does at min on 33 ohm to Vcc/2.
+set dwell_below [pwl_wave {0 2.0 1.8e-9 1.502 1.94e-9 1.49995 2.06e-9 1.49995 2.11e-9 1.5005 2.12e-9 1.5 3e-9 0.9}]
+set dwell_above [pwl_wave {0 2.0 1.8e-9 1.502 1.94e-9 1.50005 2.06e-9 1.50005 2.11e-9 1.5005 2.12e-9 1.5 3e-9 0.9}]
+
+test playback-crossing-dwell-below {a reference that dips just below Vmeas in its dwell against a model just above it} -body {
+    set crossing [::anvil::playback::crossing_ratio $dwell_below $dwell_above 1.5 falling 0.0 0.0]
+    list [format %.2f [first_crossing_ratio $dwell_below $dwell_above 1.5 falling]] \
+        [format %.3f [dict get $crossing ratio]] [dict get $crossing passage]
+} -result {1.89 0.000 only}
+
+test playback-crossing-dwell-above {a reference that stays just above Vmeas in its dwell against a model that dips below} -body {
+    set crossing [::anvil::playback::crossing_ratio $dwell_above $dwell_below 1.5 falling 0.0 0.0]
+    list [format %.2f [first_crossing_ratio $dwell_above $dwell_below 1.5 falling]] \
+        [format %.3f [dict get $crossing ratio]] [dict get $crossing passage]
+} -result {1.73 0.000 only}
+
+# Dwells that stay on their own side of Vmeas until the pull are timed where each last met the
+# level, at 1.94 ns below it and at 2.12 ns above it, as the band passages are defined
+listed_miss playback-crossing-flat-dwell {a reference that dwells flat just below Vmeas against a model flat just above it reads a small ratio} {
+    set below [pwl_wave {0 2.0 1.8e-9 1.502 1.94e-9 1.49995 2.12e-9 1.49995 2.3e-9 1.2 3e-9 0.9}]
+    set above [pwl_wave {0 2.0 1.8e-9 1.502 1.94e-9 1.50005 2.12e-9 1.50005 2.3e-9 1.2 3e-9 0.9}]
+    format %.2f [dict get [::anvil::playback::crossing_ratio $below $above 1.5 falling 0.0 0.0] ratio]
+} 0.00
+
+test playback-crossing-touch-one-side {a ring-back that touches Vmeas inside the band on one waveform only leaves the ratio as on the clean edge} -body {
+    # both rise through 1 V at 100 ps, the model 3 ps late; the reference rings back to 0.9995 V
+    set reference [pwl_wave {0 0.0 200e-12 2.0 400e-12 0.9995 600e-12 2.0 3e-9 2.0}]
+    set model [pwl_wave {0 0.0 3e-12 0.0 203e-12 2.0 400e-12 1.5 600e-12 2.0 3e-9 2.0}]
+    set crossing [::anvil::playback::crossing_ratio $reference $model 1.0 rising 0.0 0.0]
+    list [format %.3f [dict get $crossing ratio]] [dict get $crossing passage] [dict get $crossing passages]
+} -result {0.600 only {1 1}}
+
+test playback-crossing-ring-back-one-side {a ring-back through the whole band on one waveform only is judged on the last passage} -body {
+    set reference [pwl_wave {0 0.0 200e-12 2.0 400e-12 0.9 600e-12 2.0 3e-9 2.0}]
+    set model [pwl_wave {0 0.0 3e-12 0.0 203e-12 2.0 400e-12 1.5 600e-12 2.0 3e-9 2.0}]
+    set crossing [::anvil::playback::crossing_ratio $reference $model 1.0 rising 0.0 0.0]
+    list [format %.1f [dict get $crossing ratio]] [dict get $crossing passage] [dict get $crossing passages]
+} -result {15.1 last {2 1}}
+
+test playback-crossing-clean-unchanged {on clean edges the passage times are the first crossings to the last digit} -body {
+    set same {}
+    foreach wave [list [ramp 0 200e-12 0.0 2.0] [ramp 3e-12 203e-12 0.0 2.0] [ramp 0 1.9e-9 0.0 2.0] \
+            [pwl_wave {0 2.0 1e-9 1.1 2e-9 0.9 3e-9 0.0}]] direction {rising rising rising falling} {
+        set passage [::anvil::tables::edge_passages {*}$wave 1.0 $direction 0.0]
+        lappend same [expr {$passage == [::anvil::tables::first_crossing {*}$wave 1.0 $direction 0.0]}]
+    }
+    set same
+} -result {1 1 1 1}
+
+test playback-crossing-window {a receiver edge is judged on its passages before the next edge} -body {
+    # rising through 1 V at 100 ps and falling at 1.1 ns; a rising ring-back at 2.5 ns after the fall
+    set reference [pwl_wave {0 0.0 200e-12 2.0 1e-9 2.0 1.2e-9 0.0 2.4e-9 0.0 2.6e-9 1.2 3e-9 0.0}]
+    set model [pwl_wave {0 0.0 200e-12 2.0 1e-9 2.0 1.2e-9 0.0 3e-9 0.0}]
+    list [format %.3f [dict get [::anvil::playback::crossing_ratio $reference $model 1.0 rising 0.0 0.0 1e-9] ratio]] \
+        [format %.0f [dict get [::anvil::playback::crossing_ratio $reference $model 1.0 rising 0.0 0.0] ratio]]
+} -result {0.000 19}
+
 # voltage error by hand
 test playback-voltage-hand {the voltage error is the largest sampled difference, in mV, with its time} -body {
     # the two ramps differ by 10 mV per ps of lag while both move: 20 mV at a 2 ps lag
