@@ -25,7 +25,7 @@ Findings of the first review
      - high
      - The crossing rule applies only to tables that straddle Vmeas. A direction rule checks the
        sign of every swing, and the swapped-waveform fault names it.
-     - pending ``qa:vmeas_crossing``, ``qa:direction``, ``fault:waveforms_exchanged``
+     - ``tests/qa_vmeas.test`` qa-vmeas-ring-back (finding) and qa-vmeas-dwell (no finding), ``qa:direction``, ``fault:waveforms_exchanged``
    * - 2
      - Typ, Min and Max share one voltage column, so per-corner sweeps leave rows with no data,
        and the min pullup column needs Vpad = -4.2 V.
@@ -259,14 +259,17 @@ Findings of the reading of the third review's changes
      - A passage counts only across a band of 1 mV around Vmeas, the crossing time is the last
        time at Vmeas before the waveform leaves the band for good, and both the first and the last
        passage are compared.
-     - pending ``playback:crossing_band``
+     - ``tests/tables.test`` band-passages-dwell, band-passages-ring-back and band-passages-touch;
+       ``tests/playback.test`` playback-crossing-dwell-below, playback-crossing-dwell-above,
+       playback-crossing-touch-one-side, playback-crossing-ring-back-one-side and
+       playback-crossing-clean-unchanged; playback-crossing-flat-dwell is a listed miss
    * - 23
      - Sharing a single-passage crossing with the QA rule eases it, so a ring-back across Vmeas
        goes unseen.
      - high
      - The Vmeas-crossing rule counts band passages, and more than one in the edge's direction,
        or any against it, is a finding.
-     - pending ``qa:vmeas_crossing``
+     - ``tests/qa_vmeas.test`` qa-vmeas-ring-back (finding) and qa-vmeas-dwell (no finding)
    * - 24
      - A budget kept in CPU minutes cannot see idle cores. The one-process pool under signoff left
        every stage's CPU unchanged and still ran past 60 minutes.

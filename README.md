@@ -65,6 +65,15 @@ playback's test after it, since that test takes up signoff's typ runs. `make plo
 tables, the V-t tables and every playback pair into `build/plots/` with matplotlib, which it
 installs from PyPI into `build/plots-venv`.
 
+Each playback report gives the crossing ratio and the voltage error of every load and edge. The
+crossing ratio is the difference of the times at which the transistor pad and the model cross
+Vmeas, over the larger of 5 percent of the transistor's time and 2 ps. A crossing counts only where
+the waveform passes from beyond one side of a band of 1 mV on either side of Vmeas to beyond the
+other, and its time is the last time at Vmeas before the waveform leaves the band. The first
+passages of the two waveforms are compared, and so are the last, and the larger ratio is the
+figure. The report's passage column names that pair, or says "only" where each waveform passes
+once. The Vmeas-crossing rule of `anvil check` counts the same band passages.
+
 The design is described in `doc/design_review.rst` together with the findings of its review.
 
 ## Models

@@ -82,6 +82,7 @@ are not judged.
 | clamp_counted_twice | ERROR | [Pulldown] over [GND Clamp] at -Vcc, [Pullup] over [POWER Clamp] at -Vcc of its axis (pad voltage 2Vcc) | below 0.5 |
 | clamp_subtracted_wrongly | ERROR | driver current beyond its rail wherever that rail's clamp carries more than 1 uA | the clamp's sign, and no larger in size than driver and clamps together |
 | corner_order | ERROR | current of [Pullup] and [Pulldown] at each column's Vcc/2, 20 to 80 percent edge time of each V-t table, dV/dt of [Ramp] | Min weakest and slowest, Typ, Max strongest and fastest, Min against Typ and Typ against Max |
+| vmeas_crossing | ERROR | band passages of Vmeas in each V-t column whose first value and load-line end point lie on opposite sides of Vmeas | one passage, in the edge's direction |
 
 The limits are the starting values of the project's specification (the architecture's QA rules
 table). Where the validation method leaves a choice, the rule's comment says which was taken. The
@@ -90,6 +91,16 @@ summed at the row voltages of its tables, inside the range that all of them cove
 measured on each column's own swing from its first to its last value, at the first crossing of the
 20 and 80 percent levels, which is the span on which [Ramp] is defined. The clamp ratio measured on
 our typ gpiov2 pad is 0.024 at -Vcc and 0.014 at 2Vcc.
+
+The Vmeas-crossing rule and the playback's crossing ratio count the same band passages. A passage
+is counted only where the waveform goes from beyond one side of a band of 1 mV on either side of
+Vmeas to beyond the other, so a dwell or a ring-back inside the band is not counted and a ring-back
+across the whole band is. Vmeas is [Model Spec] Vmeas of the column where the model has it, and
+half the column's Vcc otherwise, and the finding says which. The load-line end point is where the
+enabled driver and the clamps carry the fixture's current, found by bisection on the pad voltage.
+Where it cannot be found, the column's last value stands in and the finding says so. A column that
+never reaches the far side of the band is not a crossing table. On our working file the rule gives
+no finding.
 
 ## Findings on our own files
 
