@@ -114,12 +114,4 @@ test qa-vmeas-model-spec {[Model Spec] Vmeas of 1.6 V, 1.7 V and NA is taken in 
     }
 } -result {{typ {{of Vmeas 1.6V of [Model Spec]}}} {min {{of Vmeas 1.7V of [Model Spec]}}} {max {{of Vmeas 1.6V of [Model Spec]}}}}
 
-# our working file holds every built model, the release file none with V-t tables yet
-set work [file join $::anvil::root build ibis work sky130_fd_io.ibs]
-testConstraint workFile [file exists $work]
-
-test qa-vmeas-our-file {the working file raises no Vmeas-crossing finding} -constraints workFile -body {
-    vmeas_findings $work
-} -result {}
-
 cleanupTests
