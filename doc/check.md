@@ -82,7 +82,14 @@ are not judged.
 | clamp_counted_twice | ERROR | [Pulldown] over [GND Clamp] at -Vcc, [Pullup] over [POWER Clamp] at -Vcc of its axis (pad voltage 2Vcc) | below 0.5 |
 | clamp_subtracted_wrongly | ERROR | driver current beyond its rail wherever that rail's clamp carries more than 1 uA | the clamp's sign, and no larger in size than driver and clamps together |
 | corner_order | ERROR | current of [Pullup] and [Pulldown] at each column's Vcc/2, 20 to 80 percent edge time of each V-t table, dV/dt of [Ramp] | Min weakest and slowest, Typ, Max strongest and fastest, Min against Typ and Typ against Max |
+| transition_points | WARNING | rows strictly between 20 and 80 percent of each V-t column's swing | at least 10 |
+| load_line_end_point | WARNING, ERROR | final value of each V-t column against the point where the I-V tables of its state meet the fixture's load line, over the swing | 2 percent (WARNING), 10 percent (ERROR) |
+| flat_end_slope | WARNING | change over the last 10 percent of the table's time | at most 0.5 percent of the swing |
+| direction | ERROR | final less first value of each V-t column | the sign of the table's edge |
 | vmeas_crossing | ERROR | band passages of Vmeas in each V-t column whose first value and load-line end point lie on opposite sides of Vmeas | one passage, in the edge's direction |
+| settling | WARNING | time from entering a band of 1 percent of the swing around the final value for good to the table's end | at least 10 percent of the table's time |
+| common_start | ERROR | first-row time of every V-t table of a model | equal |
+| ramp_consistency | ERROR | dV/dt from 20 to 80 percent of the V-t table into R_load, against [Ramp] | within 10 percent |
 
 The limits are the starting values of the project's specification (the architecture's QA rules
 table). Where the validation method leaves a choice, the rule's comment says which was taken. The
@@ -91,6 +98,14 @@ summed at the row voltages of its tables, inside the range that all of them cove
 measured on each column's own swing from its first to its last value, at the first crossing of the
 20 and 80 percent levels, which is the span on which [Ramp] is defined. The clamp ratio measured on
 our typ gpiov2 pad is 0.024 at -Vcc and 0.014 at 2Vcc.
+
+The load-line end point sums the enabled driver table and both clamps on the pad voltage, each
+column with its own V_fixture and references, and finds by bisection where they carry the fixture's
+current. C_fixture, L_fixture, L_dut and C_dut carry no DC current and are passed over, and a
+non-zero R_dut leaves the table not judged. [Ramp] is compared with the table into R_load (50 ohm
+when not given) to 0 V for the rising edge and to Vcc for the falling one, the fixtures on which our
+extraction takes it. The settling band is 1 percent of the swing, not of the final value, so that a
+table that ends at 0 V is judged fairly.
 
 The Vmeas-crossing rule and the playback's crossing ratio count the same band passages. A passage
 is counted only where the waveform goes from beyond one side of a band of 1 mV on either side of
@@ -112,7 +127,7 @@ finding the rules no longer raise. So nothing found on a listed model is hidden,
 removed once its finding is gone. `reports/check/sky130_fd_io.md` gives the findings on our files
 and their cause.
 
-Three planted faults of signoff's fault check act in assemble, after its identity and threshold
+Six planted faults of signoff's fault check act in assemble, after its identity and threshold
 checks, so that the rule and not assemble refuses the model. Each rebuilds the working file from
 the clean runs and runs `anvil check --listed` on it.
 
@@ -121,6 +136,9 @@ the clean runs and runs `anvil check --listed` on it.
 | `pullup_ground_referenced` | the pullup written on the pad voltage | `zero_at_reference` on [Pullup] |
 | `clamp_in_pulldown` | the GND clamp current left in the pulldown | `clamp_counted_twice` on [Pulldown] |
 | `min_max_exchanged` | the Min and Max columns of every table and of [Ramp] exchanged | `corner_order` on [Pulldown] |
+| `current_ma_as_a` | every I-V current multiplied by 1000 | `load_line_end_point` on [Rising Waveform], with `absurd_clamp` beside it |
+| `waveforms_exchanged` | the rising and falling tables written under each other's keyword | `direction` on [Rising Waveform], with `load_line_end_point`, `corner_order` and `ramp_consistency` beside it |
+| `start_times_differ` | the time column of the first V-t table shifted by 0.5 ns | `common_start` on [Rising Waveform] |
 
 `reports/check/fixtures.md` gives the findings of the rules on the third-party fixtures, with the
 false alarms, each kept as a listed case of `tests/qa_iv.test`.
@@ -153,7 +171,8 @@ Section 4), are cited by section only.
 ## Tests
 
 `tests/qa.test` covers the rules' framework and the listed findings, `tests/qa_iv.test` the I-V
-rules and `tests/qa_corner.test` the corner order, each rule with a case just past its limit and
+rules and `tests/qa_corner.test` the corner order, `tests/qa_vt.test` the V-t and [Ramp] rules and
+`tests/qa_vmeas.test` the Vmeas crossing, each rule with a case just past its limit and
 one just inside it. `tests/reader.test` holds a case at and just past each limit for each version column,
 `tests/writer.test` the writer's refusals for the same limits, and `tests/check.test` the
 command, its exit codes and the committed findings of the twelve public fixtures in

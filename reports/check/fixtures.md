@@ -1,7 +1,7 @@
 # QA rule findings on the third-party fixtures
 
-`anvil check` ran the I-V rules and the corner-order rule on the twelve fixtures of
-`tests/fixtures/ibis/`, at the commit that adds this report. The findings themselves are the
+`anvil check` ran every QA rule, on the I-V tables, the corner order, the V-t tables and [Ramp], on
+the twelve fixtures of `tests/fixtures/ibis/`, at the commit that last changed this report. The findings themselves are the
 committed files of `tests/cases/check/`, which `tests/check.test` compares with every run. This
 report gives them by file and rule, each with what the table at the named line shows and whether
 the finding is true or a false alarm. A finding whose measured value says "not judged" tells that
@@ -10,15 +10,19 @@ says, and they are counted apart.
 
 | file | true | false alarm | not judged |
 |---|---|---|---|
-| bird57ex.ibs | 3 | 0 | 1 |
+| bird57ex.ibs | 4 | 1 | 2 |
 | bug74.ibs | 7 | 0 | 0 |
-| bug81.ibs | 0 | 0 | 22 |
-| bug82.ibs, bug86.ibs, bug87.ibs (each) | 4 | 0 | 3 |
+| bug81.ibs | 3 | 0 | 36 |
+| bug82.ibs, bug86.ibs, bug87.ibs (each) | 23 | 1 | 5 |
 | bushold.ibs, dclamptr.ibs (each) | 4 | 0 | 12 |
 | diff_pecl_term.ibs | 0 | 0 | 43 |
 | ideal_driver.ibs | 11 | 0 | 0 |
-| sample1.ibs | 54 | 10 | 43 |
+| sample1.ibs | 107 | 10 | 47 |
 | sterm.ibs | 0 | 1 | 0 |
+
+The V-t and [Ramp] rules find nothing on bug74, bushold, dclamptr, diff_pecl_term, ideal_driver
+and sterm, which have no V-t tables, and the Vmeas-crossing rule finds nothing on any fixture but
+the two all-NA columns of bug81.
 
 ## bird57ex.ibs
 
@@ -27,6 +31,9 @@ says, and they are counted apart.
 | 60 | coverage | [Pulldown] Max spans -3.3 V to 6.6 V, and Vcc = 3.465 V needs -3.465 V to 6.93 V | true, the sweep was made for the Typ supply only |
 | 165, 267 | coverage | [GND Clamp] and [POWER Clamp] Max, -3.3 V to 3.3 V | true, for the same reason |
 | 60 | clamp_counted_twice | not judged, -3.465 V lies outside the Max column | true, the same short sweep |
+| 371 | transition_points | 9 rows of the Typ [Falling Waveform] between 20 and 80 percent | true, a 100-row table with few rows in the edge |
+| 366 | ramp_consistency | not judged, no [Rising Waveform] into 50 ohm to 0 V | false alarm, this open sink can only rise into a load to Vcc, where its table is taken; kept as the listed case `qa-vt-ramp-open-drain` |
+| 480 | load_line_end_point | not judged, no [Pullup] for the enabled-high state | true, the rule does not model an open sink's high state |
 
 The corner order holds: the pulldown carries 19.6, 27.7 and 39.0 mA at Vcc/2 for Min, Typ and Max.
 
@@ -43,7 +50,14 @@ The corner order holds: the pulldown carries 19.6, 27.7 and 39.0 mA at Vcc/2 for
 All 22 findings are "not judged". The model gives NA in every Min and Max row of [Pulldown]
 (line 40), [Pullup] (line 48), [Ramp] (lines 57 and 58) and [Rising Waveform] (line 61), so
 coverage, zero_at_reference, monotonic and corner_order each say that those columns could not be
-read. Its Typ column passes every rule.
+read. The V-t and [Ramp] rules add 17 findings.
+
+| line | rule | finding | reading |
+|---|---|---|---|
+| 61 | transition_points | no row of the Typ [Rising Waveform] between 20 and 80 percent | true, the table has two rows |
+| 67 | flat_end_slope, settling | 0.25 V, 10 percent of the swing, over the last tenth, and settled 1 percent of the time before the end | true, a linear ramp of two rows |
+| 61 | six V-t rules | not judged, Min and Max NA (12 findings) | true, the table is Typ only |
+| 57, 58 | ramp_consistency | not judged, no table into 50 ohm to 0 V for the rising edge, none to Vcc for the falling one | true as a statement, the only table rises into 50 ohm to 5 V |
 
 ## bug82.ibs, bug86.ibs and bug87.ibs
 
@@ -54,6 +68,12 @@ The three files hold the same open-drain model, at lines 53, 52 and 53.
 | coverage | [Pulldown] spans 1.2 mV to 1.878 V in every column | true, the sweep covers only the swing |
 | zero_at_reference | not judged, 0 V lies outside the table, which starts at 1.2 mV | true, no row reaches 0 V, though the first row carries 0 A |
 | corner_order | [Pulldown] Min 0.02694 A above Typ 0.02674 A at Vcc/2 | true, the Min column lies above Typ in every row, for example 0.0277 against 0.0272 A at 1.88 V |
+| transition_points | no row between 20 and 80 percent in either V-t table, every column (6) | true, each table has two rows |
+| flat_end_slope, settling | 10 percent of the swing over the last tenth, settled 1 percent of the time before the end, both tables and every column (12) | true, linear ramps of two rows |
+| ramp_consistency | the Typ falling edge, 4.944 V/ns against 0.06016 V/ns of the table, 98.78 percent apart | true, [Ramp] does not describe the two-row table |
+| ramp_consistency | not judged, no falling table at 1.692 V and 1.908 V for Min and Max | true as a statement, the file gives V_fixture 1.8 V alone |
+| ramp_consistency | not judged, no rising table into 50 ohm to 0 V | false alarm, as for bird57ex; the listed case `qa-vt-ramp-open-drain` |
+| load_line_end_point | not judged, no [Pullup] | true, the open drain's high state is not modelled by the rule |
 
 ## bushold.ibs and dclamptr.ibs
 
@@ -96,6 +116,9 @@ which has no case yet.
 | 886, 1542, 2199, 2851, 3507 | clamp_counted_twice | [Pullup] over [POWER Clamp] at -3.3 V of the axis, 5304 to 25080 in Typ and Min (10 findings) | false alarm, the POWER clamp carries 9.5 uA there and the 50 to 200 mA of the pullup is the pullup transistor itself conducting with the pad above Vcc, so no clamp current is counted twice; kept as the listed case `qa-iv-twice-reverse-pullup` |
 | 17 tables, from 836 to 6288 | clamp_counted_twice | not judged, -3.6 V lies outside the Max column | true |
 | 264, 824, 1480, 5612, 6170 | monotonic | not judged, the clamps cover only their halves and share no range of the pad voltage with each other (26 findings) | true as a statement, but a miss of the rule, which should sum each state where the tables do cover it; kept as the listed case `qa-iv-monotonic-half-clamps` |
+| 1150, 2564 | transition_points | 5, 7 and 4 rows (Typ, Min, Max) at line 1150 and 9 rows (Max) at line 2564 | true, 25 ps steps across edges of about 100 ps |
+| 22 tables from 1143 to 6721 | flat_end_slope, settling | 0.75 to 2.5 percent of the swing over the last tenth, settled only 5 to 9 percent of the time before the end, mostly in Min (49 findings) | true, the slow Min corner is still moving when the table ends, for example 0.4767 to 0.4847 V over the last 1.4 ns at line 1149 |
+| 5946, 5947, 6503, 6504 | ramp_consistency | not judged, no table into 50 ohm | true as a statement, the BUSB6AU tables are taken into 45 ohm to 1.65 V |
 
 The nine driver models of sample1.ibs are in corner order by every measure of the rule.
 
