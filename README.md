@@ -91,6 +91,5 @@ there, and a cell with several names its [Model Selector], whose rows list the m
 A listed model misses the playback bounds at some corner. It is left out of the release file and
 stands in `signoff/pending` with its figures, and `build/ibis/work/` keeps it with its selector
 row. The 3-state and Output models share every run, because their pin settings agree.
-The QA rules on the I-V tables and the corner order are built, with three of the planted faults.
-The rules on the V-t tables and [Ramp] and the other three assemble faults are not built yet and
-stand in `signoff/pending`.
+Every QA rule of the architecture and every planted fault is built. What is not built yet stands in
+`signoff/pending`.
