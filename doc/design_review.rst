@@ -25,7 +25,8 @@ Findings of the first review
      - high
      - The crossing rule applies only to tables that straddle Vmeas. A direction rule checks the
        sign of every swing, and the swapped-waveform fault names it.
-     - ``tests/qa_vmeas.test`` qa-vmeas-ring-back (finding) and qa-vmeas-dwell (no finding), ``qa:direction``, ``fault:waveforms_exchanged``
+     - tests ``qa-vmeas-ring-back`` and ``qa-vmeas-dwell``, test ``qa-vt-direction``, and the
+       ``waveforms_exchanged`` [[fault]] of ``signoff/anvil.toml``
    * - 2
      - Typ, Min and Max share one voltage column, so per-corner sweeps leave rows with no data,
        and the min pullup column needs Vpad = -4.2 V.
@@ -61,19 +62,21 @@ Findings of the first review
      - The ratio rule stays for third-party files, and assemble checks that the pulldown plus both
        clamps reproduce the enabled-low sweep within 1 percent.
      - tests ``driver-identity-clean``, ``driver-identity-just-past``,
-       ``driver-identity-just-inside`` and ``driver-identity-pullup``; pending
-       ``qa:clamp_counted_twice``, ``fault:clamp_in_pulldown``
+       ``driver-identity-just-inside`` and ``driver-identity-pullup``; the tests
+       ``qa-iv-twice-*`` and the ``clamp_in_pulldown`` [[fault]]
    * - 7
      - The mA-as-A fault relied on the absurd-clamp limit, which depends on the true clamp current.
      - medium
      - The named finding is the load-line end point.
-     - pending ``fault:current_ma_as_a``, ``qa:load_line_end_point``
+     - tests ``qa-vt-load-line-hand`` and ``qa-vt-load-line-wrong-rail``; the ``current_ma_as_a``
+       [[fault]], which raises ``load_line_end_point`` at every corner
    * - 8
      - The common-start rule compared onsets of motion, which differ between fixtures by up to
        90 ps.
      - medium
      - All four tables start at the input edge and the rule compares first-row times.
-     - pending ``qa:common_start``, ``fault:start_times_differ``
+     - tests ``qa-vt-common-start-majority`` and ``qa-vt-common-start-limit``; the
+       ``start_times_differ`` [[fault]]
    * - 9
      - Saving every node made a run about 19 MB and a build 1.5 GB, too large to copy into a
        fault's project copy.
@@ -206,14 +209,15 @@ Findings of the reading of the work items
      - high
      - Assemble faults act after assemble's own checks, the identity check refusing a clamp in the
        pulldown is a test of its own, and assemble deletes its old files before writing.
-     - test ``driver-identity-clamp-in-pulldown``; the assemble faults are pending as
-       ``fault:clamp_in_pulldown`` and the other ``fault:`` rows
+     - test ``driver-identity-clamp-in-pulldown``; the six assemble [[fault]] entries of
+       ``signoff/anvil.toml``
    * - 18
      - A falling table that ends at 0 V gives a settling band of microvolts, so the settling rule
        would raise an error on the release file.
      - high
      - Settling is measured in a band of 1 percent of the swing around the final value.
-     - pending ``qa:settling``
+     - tests ``qa-vt-settling-zero-end`` (a table that ends at 0 V, no finding) and
+       ``qa-vt-settling-limit``
    * - 19
      - A typ-only re-extraction lacked the min and max columns and the shared stop time, so the
        finger fault's build failed.
