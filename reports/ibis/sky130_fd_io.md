@@ -1,6 +1,6 @@
 # sky130_fd_io.ibs
 
-Written by `anvil assemble sky130_fd_io.ibs` at commit b392b16b5081.
+Written by `anvil assemble sky130_fd_io.ibs` at commit fc6f517da99b.
 Models left out of the release file: gpiov2_io, gpiov2_3state, gpiov2_output.
 
 ## xres4v2_input

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2
 
-Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit b392b16b5081 from the kit netlist
+Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit fc6f517da99b from the kit netlist
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` and the bin limits of
 `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`.
 The closure holds 95 subcircuits and 1258 devices.
@@ -64,11 +64,11 @@ first PMOS whose gate it reaches.
 
 ## Drive modes
 
-Written by `anvil modes sky130_fd_io__top_gpiov2` at commit b392b16b5081. Transients at the typ
+Written by `anvil modes sky130_fd_io__top_gpiov2` at commit fc6f517da99b. Transients at the typ
 corner hold each code of DM[2:0] for 100 ns with OUT low and then for as long with OUT high, the pad
 loaded by 1 kohm to Vcc/2, the codes split over 2 runs of deck kind `modes_drive`, in
-`build/modes/sky130_fd_io__top_gpiov2/drive-0-187f635feb5bb2fe` and
-`build/modes/sky130_fd_io__top_gpiov2/drive-1-e4a6999a4653abd7`.
+`build/modes/sky130_fd_io__top_gpiov2/drive-0-d3a33a522fecf8e3` and
+`build/modes/sky130_fd_io__top_gpiov2/drive-1-2b52855dd6594909`.
 
 With I the load current at the end of each state, the pulldown has the equivalent resistance Vpad/I
 and the pullup (Vcc - Vpad)/I. A driver below 400 ohm is strong, one above 1 Mohm is off, as is one
@@ -92,10 +92,10 @@ and DM[2:0] was flipped in turn from its probe setting, with DM[2:0] at 110, the
 and pulldown are strong. Each setting was run once from OUT low and once from OUT high, the control
 flipping after 1 ns and the input 20 ns later, and the pad loaded by 50 ohm to Vcc/2. The settings
 are shared out over 4 runs of deck kind `modes_slew`, in
-`build/modes/sky130_fd_io__top_gpiov2/slew-0-712d4a5e63e30e32`,
-`build/modes/sky130_fd_io__top_gpiov2/slew-1-b19fa530653fa542`,
-`build/modes/sky130_fd_io__top_gpiov2/slew-2-140ce79fa105bae5` and
-`build/modes/sky130_fd_io__top_gpiov2/slew-3-7e70e58975faeb19`.
+`build/modes/sky130_fd_io__top_gpiov2/slew-0-34bdea4f1ca7fbee`,
+`build/modes/sky130_fd_io__top_gpiov2/slew-1-a15ade756ba8dffd`,
+`build/modes/sky130_fd_io__top_gpiov2/slew-2-fd3b3baf7566401d` and
+`build/modes/sky130_fd_io__top_gpiov2/slew-3-b33efa0f119876da`.
 
 The levels are the pad voltages just before the input edge, and each edge is timed from 20 to 80
 percent between the levels of its own setting. SLOW is the one control whose flip keeps both levels
@@ -131,10 +131,10 @@ Each control other than OUT and DM[2:0] was flipped in turn from its probe setti
 transient, with DM[2:0] at 110, while a source held the pad at 0 V and from 21 ns on ramped it to
 Vcc and back in 10 us each way, with time steps of at most 100 mV of pad voltage. OUT is low on the
 way up and high on the way down. The settings are shared out over 4 runs of deck kind `modes_input`,
-in `build/modes/sky130_fd_io__top_gpiov2/roles-0-0b7ca936cea5e828`,
-`build/modes/sky130_fd_io__top_gpiov2/roles-1-d1cfa296dbddad63`,
-`build/modes/sky130_fd_io__top_gpiov2/roles-2-b110f54491f1f41a` and
-`build/modes/sky130_fd_io__top_gpiov2/roles-3-f4915242d4e01714`.
+in `build/modes/sky130_fd_io__top_gpiov2/roles-0-663c46d86a18ac3d`,
+`build/modes/sky130_fd_io__top_gpiov2/roles-1-fe9c751c59d2d2eb`,
+`build/modes/sky130_fd_io__top_gpiov2/roles-2-2c034865ea402f9a` and
+`build/modes/sky130_fd_io__top_gpiov2/roles-3-f5dda2efbe0a788b`.
 
 The source current at the middle of each ramp shows the driver. It switches when both currents keep
 the sign of those under the probe settings and at least half their size, is released when both fall
@@ -171,14 +171,14 @@ Every mode was then ramped with OE_N at 1, INP_DIS at 0 and DM[2:0] at 110, at t
 VDDIO, VDDIO_Q, VDDA and VSWITCH at 3.0 V and at 3.6 V. The pad ramps from 0 to VDDIO and back in 10
 us each way, 0.30 V/us at 3.0 V and 0.36 V/us at 3.6 V, and each time step moves it by at most 5 mV,
 which bounds the resolution of a trip point. The modes are shared out over 4 runs of deck kind
-`modes_input` at each VDDIO, in `build/modes/sky130_fd_io__top_gpiov2/trips-3.0-0-b257c8635ca9df22`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-1-812f359d95b84ab0`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-2-d02bd92c2ebf7ce2` and
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-3-0cba2941d0df422a` at 3.0 V and in
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-0-2e214f1b8d7614f9`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-1-a60bce577836cca4`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-2-322c1612bf8acaa9` and
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-3-2a520ad71168fb15` at 3.6 V.
+`modes_input` at each VDDIO, in `build/modes/sky130_fd_io__top_gpiov2/trips-3.0-0-d993385369b20b7c`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-1-5d3f9b9c7232fafa`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-2-69e5ed908b18dcd9` and
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-3-6c5ef73be4f39de3` at 3.0 V and in
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-0-27016318a2e3f20a`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-1-27711dfd1a88aa5a`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-2-c943d060f4aaf281` and
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-3-3e2a173c281f84f9` at 3.6 V.
 
 The slope of a trip point is its change over the change of VDDIO. A mode follows VDDIO when both of
 its slopes are at least 0.25, is fixed when both lie within 0.1 of zero, and is in neither class

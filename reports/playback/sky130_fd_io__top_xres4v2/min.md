@@ -1,20 +1,23 @@
 # Playback of sky130_fd_io__top_xres4v2 at the min corner
 
-Made by `signoff run signoff/anvil.toml` at commit b392b16b5081.
+Made by `signoff run signoff/anvil.toml` at commit fc6f517da99b.
 The same source or input edge drove the transistor pad and the behavioral model on each load,
 and the voltages were compared every 10 ps from the start of each edge.
 A crossing ratio is the Vmeas crossing error over the larger of 5 percent of the transistor's time and 2 ps.
+A crossing counts only where the waveform passes from one side of the band of 1 mV around Vmeas to the other,
+at the last time at Vmeas before it leaves the band. The first passages of the two waveforms are compared,
+and so are the last, and the passage column names the pair with the larger ratio (only where each passes once).
 
 ## xres4v2_input (in the release file)
 
-| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) |
-|---|---|---|---|---|---|---|---|---|
-| r33 | rising | pad | 7.4 | 7.4 | 2.0 | 0.010 | 8.97 | 2.020 |
-| r33 | falling | pad | 7.5 | 7.4 | 2.0 | 0.030 | 4.95 | 12.020 |
-| line | rising | pad | 1011.2 | 1011.3 | 50.6 | 0.001 | 12.68 | 3.030 |
-| line | falling | pad | 1011.4 | 1011.3 | 50.6 | 0.002 | 6.71 | 13.030 |
-| overdrive | rising | pad | 7.4 | 7.4 | 2.0 | 0.021 | 28.16 | 1.970 |
-| overdrive | falling | pad | 7.7 | 7.4 | 2.0 | 0.138 | 33.38 | 11.980 |
+| load | edge | point | transistor crossing (ps) | model crossing (ps) | bound (ps) | ratio | voltage error (mV) | at (ns) | passage |
+|---|---|---|---|---|---|---|---|---|---|
+| r33 | rising | pad | 7.4 | 7.4 | 2.0 | 0.010 | 8.97 | 2.020 | only |
+| r33 | falling | pad | 7.5 | 7.4 | 2.0 | 0.030 | 4.95 | 12.020 | only |
+| line | rising | pad | 1011.2 | 1011.3 | 50.6 | 0.001 | 12.68 | 3.030 | only |
+| line | falling | pad | 1011.4 | 1011.3 | 50.6 | 0.002 | 6.71 | 13.030 | only |
+| overdrive | rising | pad | 7.4 | 7.4 | 2.0 | 0.021 | 28.16 | 1.970 | only |
+| overdrive | falling | pad | 7.7 | 7.4 | 2.0 | 0.138 | 33.38 | 11.980 | only |
 
 Worst over loads and edges: crossing ratio 0.138, voltage error 33.38 mV.
 
