@@ -58,8 +58,8 @@ set ring_back {{0 0.0} {1.0n 1.65} {1.1n 1.75} {1.25n 1.55} {1.5n 1.65} {1.6n 1.
 test qa-vmeas-end-point {the load line meets the enabled driver at 2/3 of the fixture's distance from its rail} -body {
     set model [lindex [dict get [::anvil::ibis::parse [vmeas_case end.ibs {}]] data models] 0]
     set context [::anvil::qa::model_context $model end.ibs]
-    lmap {direction corner fixture} {rising typ 0.0 falling typ 3.3 rising min 0.0 falling max 3.6} {
-        lassign [::anvil::qa::vmeas_end_point $model $context $direction $corner 50.0 $fixture] status value
+    lmap {edge corner fixture} {Rising typ 0.0 Falling typ 3.3 Rising min 0.0 Falling max 3.6} {
+        lassign [::anvil::qa::state_end_point $model $context $edge $corner 50.0 $fixture] status value
         list $status [format %.6f $value]
     }
 } -result {{ok 2.200000} {ok 1.100000} {ok 2.000000} {ok 1.200000}}
@@ -100,7 +100,7 @@ test qa-vmeas-written-as-rising {a falling table under [Rising Waveform] starts 
 
 test qa-vmeas-written-as-rising-no-pullup {without a [Pullup] the last value stands for the end point, and the falling passage is against the edge} -body {
     vmeas_findings [vmeas_case swapped_open.ibs {Rising 3.3 {{0 3.3} {1n 2.2} {2n 1.1} {3n 1.1}}} "" Pulldown]
-} -result {{20 typ {1 passage, falling at 1.5ns, of Vmeas 1.65V (half of Vcc), and the last value 1.1V stands for the load-line end point, because the model has no [Pullup]}} {20 min {1 passage, falling at 1.636ns, of Vmeas 1.5V (half of Vcc), and the last value 1.1V stands for the load-line end point, because the model has no [Pullup]}} {20 max {1 passage, falling at 1.364ns, of Vmeas 1.8V (half of Vcc), and the last value 1.1V stands for the load-line end point, because the model has no [Pullup]}}}
+} -result {{20 typ {1 passage, falling at 1.5ns, of Vmeas 1.65V (half of Vcc), and the last value 1.1V stands for the load-line end point, because the model has no [Pullup] for its enabled-high state}} {20 min {1 passage, falling at 1.636ns, of Vmeas 1.5V (half of Vcc), and the last value 1.1V stands for the load-line end point, because the model has no [Pullup] for its enabled-high state}} {20 max {1 passage, falling at 1.364ns, of Vmeas 1.8V (half of Vcc), and the last value 1.1V stands for the load-line end point, because the model has no [Pullup] for its enabled-high state}}}
 
 # Vmeas of each column
 

@@ -150,37 +150,14 @@ proc ::anvil::qa::current_at_half_vcc {table corner vcc} {
 # Time from 20 to 80 percent of one column's swing, at the first crossing of each level. NA rows
 # inside the table are passed over; the first and last rows give the swing and must hold numbers.
 proc ::anvil::qa::edge_time {waveform corner} {
-    variable corner_columns
-    variable corner_titles
-    set column [dict get $corner_columns $corner]
-    set title [dict get $corner_titles $corner]
-    set rows [dict get $waveform rows]
-    set row_lines [dict get $waveform row_lines]
-    set values [lmap row $rows {lindex $row $column}]
-    if {[llength [lsearch -all -exact -nocase -not $values NA]] == 0} {
-        return [list error "no number in the $title column"]
-    }
-    foreach index {0 end} place {first last} {
-        if {[string equal -nocase [lindex $values $index] NA]} {
-            return [list error "NA at line [lindex $row_lines $index], the $place row of the $title column"]
-        }
-    }
-    set times {}
-    set numbers {}
-    foreach row $rows line $row_lines value $values {
-        if {[string equal -nocase $value NA]} {
-            continue
-        }
-        if {[llength $times] > 0 && [lindex $row 0] <= [lindex $times end]} {
-            return [list error "the time does not rise at line $line"]
-        }
-        lappend times [lindex $row 0]
-        lappend numbers $value
+    lassign [wave_points $waveform $corner] status times numbers
+    if {$status ne "ok"} {
+        return [list error $times]
     }
     set start [lindex $numbers 0]
     set swing [expr {[lindex $numbers end] - $start}]
     if {$swing == 0} {
-        return [list error "no swing in the $title column"]
+        return [list error "no swing in the [column_title $corner]"]
     }
 
     set levels [list [expr {$start + 0.2 * $swing}] [expr {$start + 0.8 * $swing}]]

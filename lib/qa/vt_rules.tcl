@@ -143,8 +143,7 @@ proc ::anvil::qa::rule::transition_points {model context} {
 # moves the DC point by its drop, and which side of it the table is taken on is not known to us,
 # so a table with R_dut other than zero is reported as not judged.
 proc ::anvil::qa::rule::load_line_end_point {model context} {
-    namespace upvar ::anvil::qa corners corners clamp_keywords clamp_keywords \
-        end_point_warning warning end_point_error error
+    namespace upvar ::anvil::qa corners corners end_point_warning warning end_point_error error
     set findings {}
     set limit "within [::anvil::qa::percent $warning] of the swing, ERROR past [::anvil::qa::percent $error]"
     foreach waveform [::anvil::qa::waveforms_of $model] {
@@ -170,12 +169,6 @@ proc ::anvil::qa::rule::load_line_end_point {model context} {
                 "no positive R_fixture" $limit]
             continue
         }
-        set keywords [list $driver]
-        foreach clamp $clamp_keywords {
-            if {[::anvil::qa::iv_table $model $clamp] ne ""} {
-                lappend keywords $clamp
-            }
-        }
 
         foreach corner $corners {
             lassign [::anvil::qa::read_wave $context load_line_end_point $waveform $corner $limit] \
@@ -184,30 +177,11 @@ proc ::anvil::qa::rule::load_line_end_point {model context} {
                 lappend findings $times
                 continue
             }
-            set v_fixture [::anvil::qa::fixture_volts $waveform $corner]
-
-            # each table of the state on the pad voltage
-            set columns {}
-            set unread {}
-            foreach table_keyword $keywords {
-                set table [::anvil::qa::iv_table $model $table_keyword]
-                lassign [::anvil::qa::table_points $table $corner] table_status xs ys table_lines
-                if {$table_status eq "error"} {
-                    lappend unread "[::anvil::qa::bracketed $table_keyword] $xs"
-                    continue
-                }
-                lappend columns [lrange [::anvil::qa::pad_column $context $table_keyword $corner $xs $ys $table_lines] 0 1]
-            }
-            if {[llength $unread] > 0} {
-                lappend findings [::anvil::qa::wave_not_judged $context load_line_end_point $waveform $corner \
-                    "the $state state cannot be summed, [join $unread {, }]" $limit]
-                continue
-            }
-
-            lassign [::anvil::qa::load_line_point $columns $v_fixture $r_fixture] solved point
+            lassign [::anvil::qa::state_end_point $model $context [dict get $waveform edge] $corner \
+                $r_fixture [::anvil::qa::fixture_volts $waveform $corner]] solved point
             if {$solved ne "ok"} {
                 lappend findings [::anvil::qa::wave_not_judged $context load_line_end_point $waveform $corner \
-                    "the load line to [::anvil::qa::file_volts $v_fixture] through [format %g $r_fixture] ohm $point" $limit]
+                    $point $limit]
                 continue
             }
             set final [lindex $values end]
@@ -228,12 +202,54 @@ proc ::anvil::qa::rule::load_line_end_point {model context} {
     return $findings
 }
 
-# The V_fixture of one column
+# The V_fixture of one column, V_fixture_min and V_fixture_max where they are given
 proc ::anvil::qa::fixture_volts {waveform corner} {
     if {$corner ne "typ" && [dict exists $waveform v_fixture_$corner]} {
-        return [dict get $waveform v_fixture_$corner]
+        set value [dict get $waveform v_fixture_$corner]
+        if {![string equal -nocase $value NA]} {
+            return $value
+        }
     }
     dict get $waveform v_fixture
+}
+
+# Where the enabled driver of an edge (the pullup for Rising, the pulldown for Falling) and both
+# clamps carry the fixture's current into the pin, as {ok VOLTS} or {error REASON}. The
+# load-line rule and the Vmeas-crossing rule both take their end point from here.
+proc ::anvil::qa::state_end_point {model context edge corner r_fixture v_fixture} {
+    variable clamp_keywords
+    lassign [dict get {Rising {Pullup enabled-high} Falling {Pulldown enabled-low}} $edge] driver state
+    if {[iv_table $model $driver] eq ""} {
+        return [list error "the model has no [bracketed $driver] for its $state state"]
+    }
+    if {![string is double -strict $r_fixture] || $r_fixture <= 0} {
+        return [list error "no positive R_fixture"]
+    }
+
+    # each table of the state on the pad voltage
+    set columns {}
+    set unread {}
+    foreach keyword [linsert $clamp_keywords 0 $driver] {
+        set table [iv_table $model $keyword]
+        if {$table eq ""} {
+            continue
+        }
+        lassign [table_points $table $corner] status xs ys lines
+        if {$status eq "error"} {
+            lappend unread "[bracketed $keyword] $xs"
+            continue
+        }
+        lappend columns [lrange [pad_column $context $keyword $corner $xs $ys $lines] 0 1]
+    }
+    if {[llength $unread] > 0} {
+        return [list error "the $state state cannot be summed, [join $unread {, }]"]
+    }
+
+    lassign [load_line_point $columns $v_fixture $r_fixture] status point
+    if {$status ne "ok"} {
+        return [list error "the load line to [file_volts $v_fixture] through [format %g $r_fixture] ohm $point"]
+    }
+    list ok $point
 }
 
 # The pad voltage at which the summed current into the pin equals the fixture's current, as

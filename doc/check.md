@@ -111,8 +111,8 @@ The Vmeas-crossing rule and the playback's crossing ratio count the same band pa
 is counted only where the waveform goes from beyond one side of a band of 1 mV on either side of
 Vmeas to beyond the other, so a dwell or a ring-back inside the band is not counted and a ring-back
 across the whole band is. Vmeas is [Model Spec] Vmeas of the column where the model has it, and
-half the column's Vcc otherwise, and the finding says which. The load-line end point is where the
-enabled driver and the clamps carry the fixture's current, found by bisection on the pad voltage.
+half the column's Vcc otherwise, and the finding says which. The load-line end point is the one the
+load-line rule finds.
 Where it cannot be found, the column's last value stands in and the finding says so. A column that
 never reaches the far side of the band is not a crossing table. On our working file the rule gives
 no finding.
