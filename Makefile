@@ -12,10 +12,14 @@ FILES := sky130_fd_io.ibs
 # the third corner would wait for the first while a core stood idle.
 SIGNOFF_CORES := $(shell cores=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); echo $$(( cores < 3 ? 3 : cores )))
 
+CCOMP_MODELS := xres4v2_input gpiov2_3state gpiov2_io
+CHARLIB_VENV := build/charlib-venv
+CHARLIB := $(CHARLIB_VENV)/bin/charlib
+
 PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python3
 
-.PHONY: all netlist extract assemble check built-tests signoff plots test clean
+.PHONY: all netlist extract assemble check ccomp built-tests signoff plots test clean
 
 all: signoff
 
@@ -41,8 +45,18 @@ check: assemble
 		$(ANVIL) check --listed build/ibis/work/$$file > build/check/work/$${file%.ibs}.txt || { cat build/check/work/$${file%.ibs}.txt; echo "make: findings on build/ibis/work/$$file that signoff/pending does not list"; exit 1; }; \
 	done
 
+# CharLib imports PySpice without declaring it. PyPI serves PySpice 1.5, not the fork that
+# CharLib's README asks for, and that release reaches ngspice 45 through libngspice.so.
+$(CHARLIB):
+	python3 -m venv $(CHARLIB_VENV)
+	$(CHARLIB_VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check charlib==1.0.0 PySpice==1.5 cffi==2.1.1
+
+# C_comp against CharLib's PAD pin capacitance; a miss must stand in the row ccomp:charlib
+ccomp: check $(CHARLIB)
+	$(STAGE) ccomp $(ANVIL) ccomp build/ibis/work/sky130_fd_io.ibs $(CCOMP_MODELS)
+
 # tests that read what make has just built; the disabled playback's test reads signoff's runs
-built-tests: check
+built-tests: ccomp
 	$(STAGE) built-tests $(TCLSH) tests/all.tcl built/fixtures.test
 
 # signoff exits 0 on OPEN, so its last line is checked here
@@ -63,7 +77,7 @@ plots: $(PLOTS_PYTHON)
 	$(STAGE) plot-data $(TCLSH) scripts/plot_data.tcl build/ibis/work/sky130_fd_io.ibs build/playback build/plots/data
 	$(STAGE) plots $(PLOTS_PYTHON) scripts/plot.py build/plots/data build/plots
 
-test:
+test: $(CHARLIB)
 	$(STAGE) test $(TCLSH) tests/all.tcl
 
 clean:

@@ -84,10 +84,11 @@ proc ::anvil::extract::control_voltage {config corner pins port value} {
     return [lindex $levels 0]
 }
 
-# SPICE lines of the instance: supplies, controls, the pad net and open ports.
-# Each supply source is named V_<net> so that its current can be saved. sources maps a
-# control port to the value of its source (a level or a pwl), in place of its setting.
-proc ::anvil::extract::dut_lines {config corner pins padNet {sources {}}} {
+# How each port of the instance is tied, in the order of the pins file: {port net kind value},
+# where kind is supply, pad, output, control or open and value is a supply's voltage or a
+# control's level or pwl. sources maps a control port to the value of its source, in place of
+# its setting.
+proc ::anvil::extract::dut_ties {config corner pins padNet {sources {}}} {
     set cell [dict get $config cell]
     set controls [dict get $config controls]
     dict for {port value} $sources {
@@ -95,35 +96,32 @@ proc ::anvil::extract::dut_lines {config corner pins padNet {sources {}}} {
             ::anvil::fail "$port of $cell is not a control input that a source can drive"
         }
     }
-    set lines {}
-    set nodes {}
+    set ties {}
     dict for {port role} $pins {
         set net [net_name $port]
         switch -- [dict get $role role] {
             supply {
-                lappend lines "V_$net $net 0 [supply_voltage $config $corner $port]"
+                lappend ties [list $port $net supply [supply_voltage $config $corner $port]]
             }
             pad {
-                set net $padNet
+                lappend ties [list $port $padNet pad {}]
             }
             output {
-                set net out_$net
-                lappend lines "R_$net $net 0 1e9"
+                lappend ties [list $port out_$net output {}]
             }
             default {
                 if {[dict exists $sources $port]} {
-                    lappend lines "V_$net $net 0 [dict get $sources $port]"
+                    lappend ties [list $port $net control [dict get $sources $port]]
                 } elseif {[dict exists $controls $port]} {
-                    lappend lines "V_$net $net 0 [control_voltage $config $corner $pins $port [dict get $controls $port]]"
+                    lappend ties [list $port $net control [control_voltage $config $corner $pins $port [dict get $controls $port]]]
                 } elseif {[dict exists [dict get $config supplies] $port]} {
                     # a supply port that no device bulk reaches is still tied to its rail
-                    lappend lines "V_$net $net 0 [supply_voltage $config $corner $port]"
+                    lappend ties [list $port $net supply [supply_voltage $config $corner $port]]
                 } else {
-                    lappend lines "R_$net $net 0 1e9"
+                    lappend ties [list $port $net open {}]
                 }
             }
         }
-        lappend nodes $net
     }
     dict for {port value} $controls {
         if {![dict exists $pins $port]} {
@@ -133,6 +131,23 @@ proc ::anvil::extract::dut_lines {config corner pins padNet {sources {}}} {
             ::anvil::fail "config/pads.tcl sets $port, which is a [dict get $pins $port role] of $cell"
         }
     }
-    lappend lines "Xdut [join $nodes] $cell"
+    return $ties
+}
+
+# SPICE lines of the instance: supplies, controls, the pad net and open ports. Each supply
+# source is named V_<net> so that its current can be saved, and outputs and open ports see
+# 1 Gohm to ground.
+proc ::anvil::extract::dut_lines {config corner pins padNet {sources {}}} {
+    set lines {}
+    set nodes {}
+    foreach tie [dut_ties $config $corner $pins $padNet $sources] {
+        lassign $tie port net kind value
+        switch -- $kind {
+            supply - control {lappend lines "V_$net $net 0 $value"}
+            output - open {lappend lines "R_$net $net 0 1e9"}
+        }
+        lappend nodes $net
+    }
+    lappend lines "Xdut [join $nodes] [dict get $config cell]"
     return [join $lines \n]
 }

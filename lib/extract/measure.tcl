@@ -62,6 +62,7 @@ proc ::anvil::extract::iv_curve {meta} {
 
 # C = (I - Idc(V)) / (dV/dt), averaged over the middle half of the ramp
 proc ::anvil::extract::ccomp {meta dcGrid dcCurrent} {
+    variable ccomp_span
     set data [run_data $meta]
     set times [::anvil::sim::column $data time]
     set pad [::anvil::sim::column $data v(pad)]
@@ -69,8 +70,9 @@ proc ::anvil::extract::ccomp {meta dcGrid dcCurrent} {
     set start [dict get $meta start]
     set ramp [dict get $meta ramp]
     set slope [expr {[dict get $meta vcc] / $ramp}]
-    set from [expr {$start + 0.25 * $ramp}]
-    set to [expr {$start + 0.75 * $ramp}]
+    lassign $ccomp_span first last
+    set from [expr {$start + $first * $ramp}]
+    set to [expr {$start + $last * $ramp}]
 
     set inside {}
     set voltages {}

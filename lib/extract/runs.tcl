@@ -22,6 +22,9 @@ namespace eval ::anvil::extract {
     variable ccomp_tail 0.1e-9
     variable ccomp_step 5e-12
 
+    # shares of the C_comp ramp between which C = I / (dV/dt) is averaged
+    variable ccomp_span {0.25 0.75}
+
     # threshold ramp: 400 us per direction keeps the xres4v2 glitch filter's lag near 1 mV. The
     # gpiov2 pad costs about 40 ms a step, so a driver's receiver takes 5 mV steps at 3.3 V
     variable threshold_ramp_seconds 400e-6

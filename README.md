@@ -14,9 +14,11 @@ A fresh machine needs two commands in a clone of this repository:
 
 `make` writes the release IBIS files to `build/ibis/` and every built model to
 `build/ibis/work/`. It requires `anvil check` to find nothing in the release files, and each finding
-in the working files to stand in the pending row of its model. The committed copies
-are under `ibis/`, and signoff holds them equal to the files just built. `.ci/run` installs
-what is missing, runs `make test`, `make` and `make plots`, and prints `signoff/pending`.
+in the working files to stand in the pending row of its model. It then compares the C_comp of the
+xres4v2 and disabled gpiov2 models with the PAD pin capacitance that CharLib measures. The
+committed copies are under `ibis/`, and signoff holds them equal to the files just built.
+`.ci/run` installs what is missing, runs `make test`, `make` and `make plots`, and prints
+`signoff/pending`.
 
 The project needs these tools on the machine:
 
@@ -26,7 +28,7 @@ The project needs these tools on the machine:
 | ngspice 45 | every simulation, one thread a run |
 | `signoff` | the project's sign-off; `make` ends with `signoff run signoff/anvil.toml` |
 | the sky130A kit in `$PDK_ROOT` | the pad netlists and device models |
-| python3 with venv | `make plots`, which installs matplotlib from PyPI into `build/plots-venv` |
+| python3 with venv | `make test` and `make`, which install CharLib 1.0.0 and PySpice 1.5 from PyPI into `build/charlib-venv`, and `make plots`, which installs matplotlib into `build/plots-venv` |
 
 Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that everything
 that failed stands on the pending list, and no release is cut while `signoff/pending` holds a row.
@@ -57,6 +59,7 @@ as `ci:budget`. `reports/ci_budget.md` gives the figures per stage and how they 
 | `bin/anvil assemble FILE` | `build/ibis/work/FILE`, `build/ibis/FILE` and `reports/ibis/FILE.md` |
 | `bin/anvil check ?--json \| --listed? FILE...` | the syntax and QA rule findings on any IBIS file, one a line (`doc/check.md`); `--listed` passes the findings that `signoff/pending` names; `make` keeps them in `build/check/` |
 | `bin/anvil playback FILE MODEL ?--corner NAME? ?--fixtures? ?--judge?` | the playback figures, `build/playback/CELL/CORNER.md` and `.runs`; `--fixtures` plays a driver on its own two 50 ohm fixtures, and `--judge` exits 1 with a line for each model and corner past a bound |
+| `bin/anvil ccomp FILE MODEL...` | the typ C_comp of each model against CharLib's PAD pin capacitance and our own .ac runs (`doc/ccomp.md`), in `reports/ccomp.md`; CharLib's inputs and output go to `build/ccomp/MODEL/`; it exits 1 where a model misses and the row `ccomp:charlib` of `signoff/pending` does not name it, or where the row names a model that passes |
 | `bin/anvil signoff-check build/signoff/anvil` | nothing; fails when the pending list disagrees with signoff's run |
 
 Inside signoff the benches write `reports/playback/CELL/CORNER.md`. `make` runs the tests of
@@ -91,5 +94,5 @@ there, and a cell with several names its [Model Selector], whose rows list the m
 A listed model misses the playback bounds at some corner. It is left out of the release file and
 stands in `signoff/pending` with its figures, and `build/ibis/work/` keeps it with its selector
 row. The 3-state and Output models share every run, because their pin settings agree.
-Every QA rule of the architecture and every planted fault is built. What is not built yet stands in
-`signoff/pending`.
+Every QA rule of the architecture and every planted fault is built, and so is the comparison of
+C_comp with CharLib. What is not built yet stands in `signoff/pending`.
