@@ -15,6 +15,10 @@ set charlib_cell {slews {0.1} loads {0.01}}
 # ramp remembers every voltage the ramp has passed
 set ramp_shares {0 0.25 0.5 0.75}
 
+# Band below the frequencies where the pad's series resistances matter, against which the report
+# splits CharLib's value over ours into a part of CharLib's band and a part of its bias
+set low_band {10 100e6}
+
 # Bands of the admittance report, each fitted as CharLib fits its whole band
 set bands {
     {10 10e9}

@@ -275,6 +275,19 @@ test ccomp-window-bound {C_comp just inside a window of 200 fF passes, and just 
     list [judged 100e-15 100e-15 200e-15] [judged 100e-15 100e-15 200.01e-15] [judged 100e-15 100e-15 199.99e-15]
 } -result {pass miss miss}
 
+# closed form of 100 fF beside 138 fF behind 250 ohm at 100 points a decade: the line over
+# 10 Hz to 10 GHz is 160.4 fF and the line over 10 Hz to 100 MHz 238.0 fF
+test ccomp-parts {CharLib's band accounts for 160.4 / 238.0 of the ratio and the bias for 238.0 / C_comp} -body {
+    set frequencies [lmap point [lindex $behindRuns 0 0] {lindex $point 0}]
+    set result [dict create model m column typ c_comp 476e-15 charlib 160.4e-15]
+    dict set result runs charlib points [closed_form_points $frequencies 1e-10]
+    foreach share [dict get [::anvil::ccomp::settings] ramp_shares] {
+        dict set result runs $share points [capacitor_points 476e-15]
+    }
+    set judged [::anvil::ccomp::judge $result [::anvil::ccomp::settings]]
+    lmap key {band_part bias_part predicted_ratio} {format %.3f [dict get $judged $key]}
+} -result {0.674 0.500 0.337}
+
 proc verdicts {pairs} {
     lmap {model verdict} $pairs {dict create model $model verdict $verdict}
 }

@@ -89,6 +89,9 @@ proc ::anvil::ccomp::judge {result settings} {
     set cComp [dict get $result c_comp]
     dict set result fit $fit
     dict set result predicted_ratio [expr {$fit / $cComp}]
+    set low [band_fit [dict get $result runs charlib points] {*}[dict get $settings low_band]]
+    dict set result band_part [expr {$fit / $low}]
+    dict set result bias_part [expr {$low / $cComp}]
     dict set result bound_percent [dict get $settings bound_percent]
     set runs [lmap share [dict get $settings ramp_shares] {dict get $result runs $share points}]
     lassign [step_window $runs [span_start]] low high
@@ -257,6 +260,12 @@ proc ::anvil::ccomp::model_section {result settings} {
     if {[dict exists $result charlib]} {
         append text " [frequency_sentence {At CharLib's bias} $charlibPoints [dict get $result charlib] {CharLib's value}]"
     }
+    lassign [dict get $settings low_band] low high
+    append text "\n\nOur own fit over CharLib's band is [format %.3f [dict get $result predicted_ratio]] of our C_comp.\
+        CharLib's band accounts for [format %.3f [dict get $result band_part]] of it, the fit over its band over the\
+        fit from [frequency_words $low] to [frequency_words $high] at CharLib's bias. The bias and the ramp account for\
+        [format %.3f [dict get $result bias_part]], the fit from [frequency_words $low] to [frequency_words $high] at\
+        CharLib's bias over our C_comp."
     return $text\n
 }
 

@@ -81,3 +81,32 @@ factor of 2, or in the wrong unit, fails this part. A C_comp 20 percent low can 
 A model that misses either part stands in `signoff/pending` under `ccomp:charlib` with its figures,
 and `anvil ccomp` exits 1 when the row does not name a model that misses, or names one that passes.
 When CharLib cannot run a pad, the model misses with the last line that CharLib printed.
+
+## Results
+
+The ccomp stage at commit b184423 gave these figures at typ. `reports/ccomp.md` of each build gives
+them with the fits by band and by bias.
+
+| model | C_comp (fF) | CharLib (fF) | ratio | own fit (fF) | CharLib from own fit | step window (fF) | verdict |
+|---|---|---|---|---|---|---|---|
+| `xres4v2_input` | 238.1 | 180.0 | 0.756 | 180.0 | -0.01 percent | 188.6 to 247.7 | pass |
+| `gpiov2_3state` | 591.5 | 353.4 | 0.597 | 353.5 | -0.03 percent | 465.7 to 600.9 | pass |
+| `gpiov2_io` | 591.5 | 352.5 | 0.596 | 352.6 | -0.03 percent | 476.4 to 606.7 | pass |
+
+CharLib reads 25 to 40 percent below our C_comp, and it agrees with our own fit within 0.03
+percent, so our .ac runs account for the difference. The ratio splits into two factors.
+
+| model | band factor | bias and ramp factor |
+|---|---|---|
+| `xres4v2_input` | 0.807 | 0.937 |
+| `gpiov2_3state` | 0.701 | 0.852 |
+| `gpiov2_io` | 0.682 | 0.874 |
+
+The band factor is CharLib's line over 10 Hz to 10 GHz over the line from 10 Hz to 100 MHz at its
+own bias. Im(Y) / 2 pi f falls by 22 to 51 percent between 100 MHz and 10 GHz, as capacitance
+behind the pad's series resistance does. The bias and ramp factor is the line from 10 Hz to
+100 MHz over our C_comp. Under CharLib's source the pad rests at 0.134 V (xres4v2) and 0.079 V
+(gpiov2), where Im(Y) / 2 pi f at 10 MHz is 224 fF and 504 fF, against 248 fF and 580 fF at Vcc/2.
+On the Vcc/2 run, Im(Y) / 2 pi f of `xres4v2_input` falls to our C_comp at 322 MHz, and at its own
+bias CharLib's value stands for 6.4 GHz. The C_comp of `gpiov2_3state` lies above Im(Y) / 2 pi f at
+Vcc/2 at every frequency, because the ramp's average also takes in the 601 fF near 2.5 V.

@@ -1,6 +1,6 @@
 # C_comp against CharLib
 
-Written by `anvil ccomp /tmp/fcopy15/clean/build/ibis/work/sky130_fd_io.ibs xres4v2_input gpiov2_3state gpiov2_io` at commit 0f250aa1aba4.
+Written by `anvil ccomp /work/main/build/ibis/work/sky130_fd_io.ibs xres4v2_input gpiov2_3state gpiov2_io` at commit b1844239640f.
 
 | model | corner | C_comp (fF) | step window (fF) | CharLib (fF) | ratio | own fit (fF) | predicted ratio | CharLib from own fit | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -37,6 +37,8 @@ C_comp of the IBIS file is 238.1 fF at typ, 225.7 fF at min, 247.4 fF at max. Un
 
 At Vcc/2, Im(Y) / 2 pi f falls to our C_comp at 322 MHz. At CharLib's bias, Im(Y) / 2 pi f falls to CharLib's value at 6.42 GHz.
 
+Our own fit over CharLib's band is 0.756 of our C_comp. CharLib's band accounts for 0.807 of it, the fit over its band over the fit from 10 Hz to 100 MHz at CharLib's bias. The bias and the ramp account for 0.937, the fit from 10 Hz to 100 MHz at CharLib's bias over our C_comp.
+
 ## gpiov2_3state
 
 C_comp of the IBIS file is 591.5 fF at typ, 554.3 fF at min, 622.5 fF at max. Under CharLib's source the pad rests at 0.079 V.
@@ -64,6 +66,8 @@ C_comp of the IBIS file is 591.5 fF at typ, 554.3 fF at min, 622.5 fF at max. Un
 
 At Vcc/2, Im(Y) / 2 pi f lies below our C_comp from the first frequency on. At CharLib's bias, Im(Y) / 2 pi f falls to CharLib's value at 5.37 GHz.
 
+Our own fit over CharLib's band is 0.598 of our C_comp. CharLib's band accounts for 0.701 of it, the fit over its band over the fit from 10 Hz to 100 MHz at CharLib's bias. The bias and the ramp account for 0.852, the fit from 10 Hz to 100 MHz at CharLib's bias over our C_comp.
+
 ## gpiov2_io
 
 C_comp of the IBIS file is 591.5 fF at typ, 570.5 fF at min, 614.0 fF at max. Under CharLib's source the pad rests at 0.079 V.
@@ -90,3 +94,5 @@ C_comp of the IBIS file is 591.5 fF at typ, 570.5 fF at min, 614.0 fF at max. Un
 | 10 GHz | 297.2 | 279.6 | 286.5 | 282.0 | 287.2 |
 
 At Vcc/2, Im(Y) / 2 pi f falls to our C_comp at 368 MHz. At CharLib's bias, Im(Y) / 2 pi f falls to CharLib's value at 5.32 GHz.
+
+Our own fit over CharLib's band is 0.596 of our C_comp. CharLib's band accounts for 0.682 of it, the fit over its band over the fit from 10 Hz to 100 MHz at CharLib's bias. The bias and the ramp account for 0.874, the fit from 10 Hz to 100 MHz at CharLib's bias over our C_comp.
