@@ -224,7 +224,7 @@ test ccomp-charlib-not-installed {a missing CharLib fails} -setup {
     ::anvil::ccomp::run_charlib [scratch_dir ccomp-charlib-missing] anvil_small
 } -cleanup {
     set ::anvil::ccomp::venv $saved
-} -returnCodes error -result {CharLib is not installed: build/no-such-venv/bin/charlib is missing (make build/no-such-venv)}
+} -returnCodes error -result {CharLib is not installed: build/no-such-venv/bin/charlib is missing, and make installs it}
 
 # points of a pure capacitor from 10 Hz to 10 GHz
 proc capacitor_points {capacitance} {

@@ -96,7 +96,7 @@ proc ::anvil::ccomp::run_charlib {folder name} {
     variable venv
     set program [file join $::anvil::root $venv bin charlib]
     if {![file executable $program]} {
-        ::anvil::fail "CharLib is not installed: $venv/bin/charlib is missing (make $venv)"
+        ::anvil::fail "CharLib is not installed: $venv/bin/charlib is missing, and make installs it"
     }
     set script "cd '$folder' || exit 1; OMP_NUM_THREADS=1 '$program' --debug run . > charlib.log 2>&1; status=\$?; times > times.txt; exit \$status"
     set ::anvil::sim::started($folder) [clock milliseconds]

@@ -59,7 +59,7 @@ proc ::anvil::ccomp::compare {ibisPath models} {
             set job [lindex $finished 0]
             set finished [lrange $finished 1 end]
             dict set result runs $arrangement [dict create points [admittance_points [dict get $job data]] \
-                bias [read_bias [dict get $job folder]] folder [dict get $job folder]]
+                bias [read_bias [dict get $job folder]]]
         }
 
         # CharLib in a folder of the model's own
@@ -89,9 +89,9 @@ proc ::anvil::ccomp::judge {result settings} {
     set cComp [dict get $result c_comp]
     dict set result fit $fit
     dict set result predicted_ratio [expr {$fit / $cComp}]
-    set low [band_fit [dict get $result runs charlib points] {*}[dict get $settings low_band]]
-    dict set result band_part [expr {$fit / $low}]
-    dict set result bias_part [expr {$low / $cComp}]
+    set lowBandFit [band_fit [dict get $result runs charlib points] {*}[dict get $settings low_band]]
+    dict set result band_part [expr {$fit / $lowBandFit}]
+    dict set result bias_part [expr {$lowBandFit / $cComp}]
     dict set result bound_percent [dict get $settings bound_percent]
     set runs [lmap share [dict get $settings ramp_shares] {dict get $result runs $share points}]
     lassign [step_window $runs [span_start]] low high
@@ -121,7 +121,7 @@ proc ::anvil::ccomp::result_line {result} {
     set window [format "C_comp %s fF in the step window %s to %s fF: %s" [femto [dict get $result c_comp]] \
         [femto $low] [femto $high] [dict get $result window_verdict]]
     if {[dict exists $result charlib_error]} {
-        set peer "CharLib did not measure: [dict get $result charlib_error]: miss"
+        set peer "CharLib gave no value ([dict get $result charlib_error]): miss"
     } else {
         set peer [format "CharLib %s fF (ratio %.3f), own fit over its band %s fF, %+.2f percent from it, bound %s percent: %s" \
             [femto [dict get $result charlib]] [dict get $result ratio] [femto [dict get $result fit]] \
@@ -130,8 +130,8 @@ proc ::anvil::ccomp::result_line {result} {
     return "$model [dict get $result column]: $window. $peer"
 }
 
-# Problems of the comparison against signoff/pending: a missing model must be named in the row
-# ccomp:charlib, which must not stand when every model passes nor name a model that passes
+# Problems of the comparison against signoff/pending: a model that misses must be named in the
+# row ccomp:charlib, which must not stand when every model passes nor name a model that passes
 proc ::anvil::ccomp::listed_problems {results rows} {
     set reason ""
     set listed 0
