@@ -158,7 +158,7 @@ test ccomp-ac-known-capacitor {both runs read 238 fF within 1 percent over CharL
     lappend result [format %.3f [lindex $knownRuns 1 1]]
 } -result {1 1 1 1 1.650}
 
-# by hand at 10 GHz: w R C2 = 2 pi 1e10 250 138e-15 = 2.1677, so C = 100 + 138 / (1 + 4.699) = 124.2 fF;
+# hand calculation at 10 GHz: w R C2 = 2 pi 1e10 250 138e-15 = 2.1677, so C = 100 + 138 / (1 + 4.699) = 124.2 fF;
 # below 10 MHz w R C2 < 2.2e-3, so C = 238 fF
 test ccomp-ac-behind-resistor {the run reads 238 fF at 10 MHz and 124.2 fF at 10 GHz within 1 percent} -body {
     set points [lindex $behindRuns 1 0]
