@@ -187,6 +187,25 @@ test ccomp-unknown-arrangement {an admittance run at a share of Vcc above 1 is r
     ::anvil::ccomp::ac_job [small_config small_c] $typ $smallNetlist $smallPins [scratch_dir ccomp-arrangement] 1.5
 } -returnCodes error -result {unknown admittance arrangement 1.5}
 
+# hand calculation: 138 fF behind 2.5 kohm has tau = 345 ps, so the ramp sees 100 + 138 (1 - e^-t/tau)
+# fF at t, and its mean from 0.25 to 0.75 ns is 100 + 138 (1 - 0.69 (e^-0.7246 - e^-2.1739)) = 202.7 fF
+test ccomp-step-response-in-window {our C_comp measurement of the slow pad reads 202.7 fF within 1 percent, inside the step window of its runs} -body {
+    set folder [scratch_dir ccomp-slow]
+    set config [small_config small_slow]
+    set ramp [::anvil::extract::ccomp_job $config $typ $smallNetlist $smallPins $folder]
+    set jobs [list $ramp {*}[lmap share [dict get [::anvil::ccomp::settings] ramp_shares] {
+        ::anvil::ccomp::ac_job $config $typ $smallNetlist $smallPins $folder $share
+    }]]
+    set done [::anvil::sim::run_all $jobs]
+    set meta [dict get [lindex $done 0] meta]
+    dict set meta folder [dict get [lindex $done 0] folder]
+    set measured [::anvil::extract::ccomp $meta {-1 4} {0 0}]
+    lassign [::anvil::ccomp::step_window [lmap job [lrange $done 1 end] {
+        ::anvil::ccomp::admittance_points [dict get $job data]
+    }] [::anvil::ccomp::span_start]] low high
+    list [near $measured 202.7e-15 0.01] [expr {$measured > $low && $measured < $high}]
+} -result {1 1}
+
 test ccomp-read-bias-garbled {a bias file without one pad_bias number fails} -body {
     set folder [scratch_dir ccomp-bias]
     ::anvil::write_text [file join $folder bias.txt] " a  pad_bias\n 0.0  1.2x\n"
