@@ -77,6 +77,9 @@ so C_comp must lie between the least Im(Y) / 2 pi f of the four bias runs at 637
 greatest at 10 Hz. The pad's devices are not linear, so the window takes every bias that the ramp
 has passed. Four biases can only make the window narrower than the continuous one. A C_comp off by a
 factor of 2, or in the wrong unit, fails this part. A C_comp 20 percent low can still lie inside.
+The test `ccomp-step-response-in-window` runs our C_comp measurement on a pad of our own with
+138 fF behind 2.5 kohm, whose time constant lies inside the span, and finds the hand value of
+202.7 fF within 1 percent and inside the window.
 
 A model that misses either part stands in `signoff/pending` under `ccomp:charlib` with its figures,
 and `anvil ccomp` exits 1 when the row does not name a model that misses, or names one that passes.
