@@ -49,6 +49,10 @@ more CPU time with every core busy. Projected to the slowest host measured, CI o
 as `ci:budget`. `reports/ci_budget.md` gives the figures per stage and how they are measured, and
 `tclsh scripts/ci_budget.tcl` prints them for the last build.
 
+The comparison of C_comp with CharLib came later. In the CI run of commit 3f7f68d on all eight
+cores, its stage took 60 seconds and 176 CPU seconds, and installing CharLib before the tests took
+about 60 seconds more. The whole run took 34 minutes. It has not been measured on two cores.
+
 ## Stages
 
 | command | writes |

@@ -1,6 +1,6 @@
 # sky130_fd_io.ibs
 
-Written by `anvil assemble sky130_fd_io.ibs` at commit fc6f517da99b.
+Written by `anvil assemble sky130_fd_io.ibs` at commit 3f7f68d318b6.
 Models left out of the release file: gpiov2_io, gpiov2_3state, gpiov2_output.
 
 ## xres4v2_input
