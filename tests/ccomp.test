@@ -206,11 +206,23 @@ test ccomp-step-response-in-window {our C_comp measurement of the slow pad reads
     list [near $measured 202.7e-15 0.01] [expr {$measured > $low && $measured < $high}]
 } -result {1 1}
 
-test ccomp-read-bias-garbled {a bias file without one pad_bias number fails} -body {
+test ccomp-read-bias-garbled {a bias file whose value is no number fails} -body {
     set folder [scratch_dir ccomp-bias]
     ::anvil::write_text [file join $folder bias.txt] " a  pad_bias\n 0.0  1.2x\n"
     ::anvil::ccomp::read_bias $folder
-} -returnCodes error -match glob -result {*bias.txt does not hold one pad_bias value}
+} -returnCodes error -match glob -result {*bias.txt line 2: 1.2x is not a number}
+
+test ccomp-read-bias-two {a bias file with two values fails} -body {
+    set folder [scratch_dir ccomp-bias-two]
+    ::anvil::write_text [file join $folder bias.txt] " a  pad_bias\n 0.0  1.2\n 1.0  1.3\n"
+    ::anvil::ccomp::read_bias $folder
+} -returnCodes error -match glob -result {*bias.txt holds 2 pad_bias values, not one}
+
+test ccomp-read-bias-missing {a bias file without a value fails} -body {
+    set folder [scratch_dir ccomp-bias-none]
+    ::anvil::write_text [file join $folder bias.txt] " a  pad_bias\n"
+    ::anvil::ccomp::read_bias $folder
+} -returnCodes error -match glob -result {*bias.txt holds no data}
 
 # CharLib itself, on the pads of our own
 proc charlib_on {cell} {

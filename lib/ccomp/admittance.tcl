@@ -101,43 +101,39 @@ proc ::anvil::ccomp::capacitances {points} {
 
 # Im(Y) / 2 pi f at a frequency inside the run, linear in log frequency between points
 proc ::anvil::ccomp::capacitance_at {points frequency} {
-    set previous {}
-    foreach pair [capacitances $points] {
-        lassign $pair f c
-        if {abs($f - $frequency) <= 1e-9 * $frequency} {
-            return $c
-        }
-        if {$previous ne "" && $f > $frequency} {
-            lassign $previous f0 c0
-            set share [expr {log($frequency / $f0) / log($f / $f0)}]
-            return [expr {$c0 + $share * ($c - $c0)}]
-        }
-        if {$f > $frequency} {
-            break
-        }
-        set previous $pair
+    lassign [log_capacitances $points] logs values
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {$frequency < $first * (1 - 1e-9) || $frequency > $last * (1 + 1e-9)} {
+        ::anvil::fail "$frequency Hz lies outside the admittance run"
     }
-    ::anvil::fail "$frequency Hz lies outside the admittance run"
+    return [::anvil::tables::interpolate $logs $values [expr {log10($frequency)}]]
 }
 
 # Lowest frequency at which Im(Y) / 2 pi f has fallen to the capacitance, linear in log
-# frequency between points: "below" where it is under the capacitance from the first point,
-# "above" where it never falls to it
+# frequency between points: "below" where it is at or under the capacitance from the first
+# point, "above" where it never falls to it
 proc ::anvil::ccomp::frequency_of {points capacitance} {
-    set previous {}
-    foreach pair [capacitances $points] {
-        lassign $pair f c
-        if {$c <= $capacitance} {
-            if {$previous eq ""} {
-                return below
-            }
-            lassign $previous f0 c0
-            set share [expr {($c0 - $capacitance) / ($c0 - $c)}]
-            return [expr {$f0 * ($f / $f0) ** $share}]
-        }
-        set previous $pair
+    lassign [log_capacitances $points] logs values
+    if {[lindex $values 0] <= $capacitance} {
+        return below
+    }
+    foreach crossing [::anvil::tables::crossings $logs $values $capacitance] {
+        return [expr {10 ** [lindex $crossing 0]}]
     }
     return above
+}
+
+# Columns {log10 f} {Im(Y) / 2 pi f} of the points
+proc ::anvil::ccomp::log_capacitances {points} {
+    set logs {}
+    set values {}
+    foreach pair [capacitances $points] {
+        lassign $pair f c
+        lappend logs [expr {log10($f)}]
+        lappend values $c
+    }
+    return [list $logs $values]
 }
 
 # Window {low high} of the capacitance that a ramp sees from the time t after it starts, from

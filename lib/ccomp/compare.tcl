@@ -6,14 +6,11 @@ namespace eval ::anvil::ccomp {}
 # Pad voltage at the operating point of an admittance run, from its bias.txt
 proc ::anvil::ccomp::read_bias {folder} {
     set path [file join $folder bias.txt]
-    set lines [split [string trim [::anvil::read_text $path]] \n]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set fields [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {[llength $lines] != 2 || [lindex $header end] ne "pad_bias" || [llength $fields] != [llength $header]
-        || ![string is double -strict [lindex $fields end]]} {
-        ::anvil::fail "$path does not hold one pad_bias value"
+    set values [::anvil::sim::column [::anvil::sim::read_data $path 1] pad_bias]
+    if {[llength $values] != 1} {
+        ::anvil::fail "$path holds [llength $values] pad_bias values, not one"
     }
-    return [expr {double([lindex $fields end])}]
+    return [lindex $values 0]
 }
 
 # The pin settings under which a model's C_comp is taken: a driver's are those of its disabled state

@@ -212,13 +212,14 @@ proc ::anvil::sim::check_run {job status} {
     return ""
 }
 
-# wrdata output with a single scale and a header line: {columns {...} values {name list ...}}
-proc ::anvil::sim::read_data {path} {
+# wrdata output with a single scale and a header line: {columns {...} values {name list ...}}.
+# It must hold least rows or more; the operating point of an .ac run writes one.
+proc ::anvil::sim::read_data {path {least 2}} {
     if {![file exists $path]} {
         ::anvil::fail "$path is missing"
     }
     set lines [split [string trim [::anvil::read_text $path]] \n]
-    if {[llength $lines] < 3} {
+    if {[llength $lines] < $least + 1} {
         ::anvil::fail "$path holds no data"
     }
     set columns [regexp -all -inline {\S+} [lindex $lines 0]]
