@@ -1,9 +1,10 @@
 Design review
 =============
 
-ANVIL builds IBIS models of the sky130 pads from the kit's transistor netlists and proves each
+ANVIL builds IBIS models of the sky130 pads from the kit's schematic netlists and proves each
 written model by playing it back against the transistor pad inside signoff. Independent readings
-of the plan found the faults below before it was built, and the plan was changed for each. Each
+of the plan found the faults below before it was built, and the plan was changed for each. The
+last section holds a finding of a reading of the release file. Each
 row names the test or run that covers the finding in this repository. Where that part is not built yet, the row names its entry in
 ``signoff/pending`` instead.
 
@@ -292,3 +293,22 @@ Findings of the reading of the third review's changes
        scaled to the driver's measured resistance, and only the coefficients the model type has
        are solved.
      - pending ``screen:self_fit``
+
+Findings of the reading of the release file
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The release file called its models die-level, named no pin setting of xres4v2_input, and
+       implied that Vinl and Vinh hold across its ranges.
+     - medium
+     - [Source], [Notes], the README and the IBIS report state each.
+     - ``ibis/sky130_fd_io.ibs``; test ``extract-thresholds-sentence-named``

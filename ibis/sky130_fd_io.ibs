@@ -1,12 +1,18 @@
 [IBIS Ver]           4.2
 [File Name]          sky130_fd_io.ibs
-[File Rev]           0.1
-[Date]               December 19, 2026
-[Source]             Extracted by ANVIL from the transistor netlists of the sky130 kit (sky130_fd_io)
-                     with ngspice 45 and the kit's combined device models.
-[Notes]              Die-level models. The package is not modelled yet, so R_pkg, L_pkg and C_pkg are 0.
+[File Rev]           0.2
+[Date]               December 21, 2026
+[Source]             Extracted by ANVIL with ngspice 45 and the sky130 kit's combined device models from the kit's
+                     schematic netlists (sky130_fd_io), which carry no layout parasitics and no transistor junction
+                     areas, so C_comp and the clamp tables leave out the pad's metal, wiring and drain junctions.
+[Notes]              The package is not modelled yet, so R_pkg, L_pkg and C_pkg are 0.
                      Typ is tt at 25 C, min is ss at 125 C, max is ff at -40 C.
                      Currents are positive into the component.
+                     xres4v2_input is the pad with its weak pull-up off (DISABLE_PULLUP_H high) and its input buffer
+                     in VDDIO mode (EN_VDDIO_SIG_H high).
+                     Vinl and Vinh hold at the three corners of the file. At other crossings of its voltage and
+                     temperature ranges they fail: at VDDIO 3.0 V the falling trip can lie below Vinl, and at 3.6 V
+                     and -40 C the rising trip above Vinh.
 |
 [Component]          sky130_fd_io__top_xres4v2
 [Manufacturer]       SkyWater sky130 open process kit

@@ -84,6 +84,30 @@ test extract-thresholds-inside {thresholds that hold every trip point pass} -bod
     ::anvil::extract::check_thresholds 1.39 1.85 {typ {1.85 1.39}}
 } -result {}
 
+# where the thresholds hold
+set thresholdsConfig {
+    files {one.ibs {components {cell_a {model_a model_b}}} two.ibs {components {cell_b {model_c}}}}
+    thresholds_elsewhere {model_c {at VDDIO 3.0 V the falling trip lies below Vinl}}
+}
+
+test extract-thresholds-sentence-named {a model that config names gets where its thresholds fail} -body {
+    ::anvil::extract::thresholds_sentence {name model_c vinl 1.31 vinh 1.965} \
+        [::anvil::extract::thresholds_elsewhere $thresholdsConfig]
+} -result {Vinl = 1.31 V and Vinh = 1.965 V hold at the three corners of the file. At other crossings of its voltage and temperature ranges they fail: at VDDIO 3.0 V the falling trip lies below Vinl.}
+
+test extract-thresholds-sentence-unnamed {a model that config does not name gets the corners alone} -body {
+    ::anvil::extract::thresholds_sentence {name model_a vinl 1.236 vinh 2.017} \
+        [::anvil::extract::thresholds_elsewhere $thresholdsConfig]
+} -result {Vinl = 1.236 V and Vinh = 2.017 V hold at the three corners of the file.}
+
+test extract-thresholds-elsewhere-unknown {a model that no file holds is refused} -body {
+    ::anvil::extract::thresholds_elsewhere [dict replace $thresholdsConfig thresholds_elsewhere {nokit_input {anything}}]
+} -returnCodes error -result {config/ibis.tcl: thresholds_elsewhere names nokit_input, which no file holds}
+
+test extract-thresholds-elsewhere-missing {a config without the entry is refused} -body {
+    ::anvil::extract::thresholds_elsewhere [dict remove $thresholdsConfig thresholds_elsewhere]
+} -returnCodes error -match glob -result {*thresholds_elsewhere*}
+
 # I-V ramp
 test extract-iv-average {the up and down ramps are averaged so that C dV/dt cancels} -body {
     # 1 kohm with 1 uA of displacement current, positive on the way up and negative on the way down

@@ -172,6 +172,7 @@ proc ::anvil::extract::assemble {file} {
         ::anvil::fail "$file is not in config/ibis.tcl"
     }
     set entry [dict get $config files $file]
+    set elsewhere [thresholds_elsewhere $config]
     set misses [::anvil::pending::misses [::anvil::pending::read]]
 
     # a refused model must not leave an older file behind for a check to read
@@ -218,7 +219,7 @@ proc ::anvil::extract::assemble {file} {
     set release [dict merge [dict create header $header] $release [dict create models [strip_extras $releaseModels]]]
     ::anvil::ibis::write [file join $::anvil::root build ibis work $file] $work
     ::anvil::ibis::write [file join $::anvil::root build ibis $file] $release
-    write_report $file $models $omitted [::anvil::config::corners]
+    write_report $file $models $omitted [::anvil::config::corners] $elsewhere
     return $omitted
 }
 
@@ -226,8 +227,33 @@ proc ::anvil::extract::strip_extras {models} {
     return [lmap model $models {dict remove $model trips}]
 }
 
+# The models' notes of where their thresholds fail, each naming a model of some file
+proc ::anvil::extract::thresholds_elsewhere {config} {
+    set names {}
+    foreach entry [dict values [dict get $config files]] {
+        lappend names {*}[concat {*}[dict values [dict get $entry components]]]
+    }
+    set elsewhere [dict get $config thresholds_elsewhere]
+    foreach name [dict keys $elsewhere] {
+        if {$name ni $names} {
+            ::anvil::fail "config/ibis.tcl: thresholds_elsewhere names $name, which no file holds"
+        }
+    }
+    return $elsewhere
+}
+
+# Where a model's Vinl and Vinh hold, and where config/ibis.tcl says that they fail
+proc ::anvil::extract::thresholds_sentence {model elsewhere} {
+    set name [dict get $model name]
+    set text "Vinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold at the three corners of the file."
+    if {[dict exists $elsewhere $name]} {
+        append text " At other crossings of its voltage and temperature ranges they fail: [dict get $elsewhere $name]."
+    }
+    return $text
+}
+
 # Short report of the file: what each model holds and the measurements behind it
-proc ::anvil::extract::write_report {file models omitted corners} {
+proc ::anvil::extract::write_report {file models omitted corners elsewhere} {
     set text "# $file\n\n"
     append text "Written by `anvil assemble $file` at commit [::anvil::git_commit].\n"
     append text "Models left out of the release file: [expr {[llength $omitted] ? [join $omitted {, }] : {none}}].\n"
@@ -242,7 +268,7 @@ proc ::anvil::extract::write_report {file models omitted corners} {
                 lassign [dict get $model trips $name] rising falling
                 append text "| $name | [format %.1f [expr {$capacitance * 1e15}]] | [format %.3f $rising] | [format %.3f $falling] |\n"
             }
-            append text "\nVinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold every trip point above.\n"
+            append text "\n[thresholds_sentence $model $elsewhere]\n"
         } else {
             append text "| corner | C_comp (fF) | rising dV (V) | rising dt (ps) | falling dV (V) | falling dt (ps) |\n|---|---|---|---|---|---|\n"
             set ramp [dict get $model ramp]
@@ -262,7 +288,7 @@ proc ::anvil::extract::write_report {file models omitted corners} {
                     lassign [dict get $model trips $name] rising falling
                     append text "| $name | [format %.3f $rising] | [format %.3f $falling] |\n"
                 }
-                append text "\nVinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold every trip point above.\n"
+                append text "\n[thresholds_sentence $model $elsewhere]\n"
             }
         }
         append text "\n| table | rows | first | last |\n|---|---|---|---|\n"

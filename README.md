@@ -1,9 +1,11 @@
 # ANVIL
 
-ANVIL extracts IBIS models of the sky130 I/O pads from the kit's transistor netlists, checks IBIS
-files against the rules of the IBIS validation method, and proves its own models by playing them
-back as ngspice behavioral netlists against the transistor pad on loads that the extraction never
-used. It is written in Tcl 8.6 and runs ngspice 45 in batch mode.
+ANVIL extracts IBIS models of the sky130 I/O pads from the kit's schematic netlists, which carry no
+layout parasitics and no transistor junction areas, so C_comp and the clamp tables leave out the
+pad's metal, wiring and drain junctions. It checks IBIS files against the rules of the IBIS
+validation method, and proves its own models by playing them back as ngspice behavioral netlists
+against the transistor pad on loads that the extraction never used. It is written in Tcl 8.6 and
+runs ngspice 45 in batch mode.
 
 ## Set-up and use
 
@@ -88,12 +90,12 @@ The design is described in `doc/design_review.rst` together with the findings of
 Each model is reached from the [Pin] row of its cell's pad. A cell with one model names it
 there, and a cell with several names its [Model Selector], whose rows list the models.
 
-| model | cell | reached by | status |
-|---|---|---|---|
-| `xres4v2_input` | `sky130_fd_io__top_xres4v2` | the PAD pin | written, played back by the bench `playback_xres` |
-| `gpiov2_io` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | built and played by `playback_gpio` as a driver and disabled on the receiver loads; listed in `signoff/pending` |
-| `gpiov2_3state` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | as `gpiov2_io` |
-| `gpiov2_output` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | built and played by `playback_gpio` as a driver; listed in `signoff/pending` |
+| model | cell | reached by | pin settings | status |
+|---|---|---|---|---|
+| `xres4v2_input` | `sky130_fd_io__top_xres4v2` | the PAD pin | the pad with its weak pull-up off (DISABLE_PULLUP_H high) and its input buffer in VDDIO mode (EN_VDDIO_SIG_H high) | written, played back by the bench `playback_xres` |
+| `gpiov2_io` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | strong drive, fast slew, input buffer in the mode that follows VDDIO | built and played by `playback_gpio` as a driver and disabled on the receiver loads; listed in `signoff/pending` |
+| `gpiov2_3state` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | strong drive, fast slew, input buffer off | as `gpiov2_io` |
+| `gpiov2_output` | `sky130_fd_io__top_gpiov2` | the PAD pin's [Model Selector] `gpiov2` | strong drive, fast slew, input buffer off | built and played by `playback_gpio` as a driver; listed in `signoff/pending` |
 
 A listed model misses the playback bounds at some corner. It is left out of the release file and
 stands in `signoff/pending` with its figures, and `build/ibis/work/` keeps it with its selector
