@@ -1,6 +1,6 @@
 # C_comp against CharLib
 
-Written by `anvil ccomp build/ibis/work/sky130_fd_io.ibs xres4v2_input gpiov2_3state gpiov2_io` at commit 3f7f68d318b6.
+Written by `anvil ccomp build/ibis/work/sky130_fd_io.ibs xres4v2_input gpiov2_3state gpiov2_io` at commit 176e574d13d6.
 
 | model | corner | C_comp (fF) | step window (fF) | CharLib (fF) | ratio | own fit (fF) | predicted ratio | CharLib from own fit | verdict |
 |---|---|---|---|---|---|---|---|---|---|

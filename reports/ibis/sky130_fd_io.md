@@ -1,6 +1,6 @@
 # sky130_fd_io.ibs
 
-Written by `anvil assemble sky130_fd_io.ibs` at commit 3f7f68d318b6.
+Written by `anvil assemble sky130_fd_io.ibs` at commit 176e574d13d6.
 Models left out of the release file: gpiov2_io, gpiov2_3state, gpiov2_output.
 
 ## xres4v2_input
@@ -11,7 +11,7 @@ Models left out of the release file: gpiov2_io, gpiov2_3state, gpiov2_output.
 | min | 225.7 | 1.699 | 1.311 |
 | max | 247.4 | 1.964 | 1.463 |
 
-Vinl = 1.31 V and Vinh = 1.965 V hold every trip point above.
+Vinl = 1.31 V and Vinh = 1.965 V hold at the three corners of the file. At other crossings of its voltage and temperature ranges they fail: at VDDIO 3.0 V the falling trip can lie below Vinl, and at 3.6 V and -40 C the rising trip above Vinh.
 
 | table | rows | first | last |
 |---|---|---|---|
@@ -38,7 +38,7 @@ The receiver's trip points come from a ramp of the pad up to Vcc and back with t
 | min | 1.781 | 1.236 |
 | max | 2.017 | 1.382 |
 
-Vinl = 1.236 V and Vinh = 2.017 V hold every trip point above.
+Vinl = 1.236 V and Vinh = 2.017 V hold at the three corners of the file.
 
 | table | rows | first | last |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2
 
-Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit 3f7f68d318b6 from the kit netlist
+Written by `anvil netlist sky130_fd_io__top_gpiov2` at commit 176e574d13d6 from the kit netlist
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` and the bin limits of
 `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`.
 The closure holds 95 subcircuits and 1258 devices.
@@ -64,11 +64,11 @@ first PMOS whose gate it reaches.
 
 ## Drive modes
 
-Written by `anvil modes sky130_fd_io__top_gpiov2` at commit 3f7f68d318b6. Transients at the typ
+Written by `anvil modes sky130_fd_io__top_gpiov2` at commit 176e574d13d6. Transients at the typ
 corner hold each code of DM[2:0] for 100 ns with OUT low and then for as long with OUT high, the pad
 loaded by 1 kohm to Vcc/2, the codes split over 2 runs of deck kind `modes_drive`, in
-`build/modes/sky130_fd_io__top_gpiov2/drive-0-7d8203c1ec984bf8` and
-`build/modes/sky130_fd_io__top_gpiov2/drive-1-5474900309a80681`.
+`build/modes/sky130_fd_io__top_gpiov2/drive-0-9bdf15a85844a47d` and
+`build/modes/sky130_fd_io__top_gpiov2/drive-1-ba003503d2a8effd`.
 
 With I the load current at the end of each state, the pulldown has the equivalent resistance Vpad/I
 and the pullup (Vcc - Vpad)/I. A driver below 400 ohm is strong, one above 1 Mohm is off, as is one
@@ -92,10 +92,10 @@ and DM[2:0] was flipped in turn from its probe setting, with DM[2:0] at 110, the
 and pulldown are strong. Each setting was run once from OUT low and once from OUT high, the control
 flipping after 1 ns and the input 20 ns later, and the pad loaded by 50 ohm to Vcc/2. The settings
 are shared out over 4 runs of deck kind `modes_slew`, in
-`build/modes/sky130_fd_io__top_gpiov2/slew-0-138f7afcd85ddd52`,
-`build/modes/sky130_fd_io__top_gpiov2/slew-1-93b19da9ab3c4d64`,
-`build/modes/sky130_fd_io__top_gpiov2/slew-2-44032b72cb6e53b4` and
-`build/modes/sky130_fd_io__top_gpiov2/slew-3-a5d1fbd9ccc80091`.
+`build/modes/sky130_fd_io__top_gpiov2/slew-0-ff5c9fcd6fe9b33a`,
+`build/modes/sky130_fd_io__top_gpiov2/slew-1-c2eb96f63ba311a3`,
+`build/modes/sky130_fd_io__top_gpiov2/slew-2-0634e7436fed680e` and
+`build/modes/sky130_fd_io__top_gpiov2/slew-3-d8f11093ccc6f90d`.
 
 The levels are the pad voltages just before the input edge, and each edge is timed from 20 to 80
 percent between the levels of its own setting. SLOW is the one control whose flip keeps both levels
@@ -131,10 +131,10 @@ Each control other than OUT and DM[2:0] was flipped in turn from its probe setti
 transient, with DM[2:0] at 110, while a source held the pad at 0 V and from 21 ns on ramped it to
 Vcc and back in 10 us each way, with time steps of at most 100 mV of pad voltage. OUT is low on the
 way up and high on the way down. The settings are shared out over 4 runs of deck kind `modes_input`,
-in `build/modes/sky130_fd_io__top_gpiov2/roles-0-ca9ecb251c3a71ed`,
-`build/modes/sky130_fd_io__top_gpiov2/roles-1-3b5844ef2b03adbc`,
-`build/modes/sky130_fd_io__top_gpiov2/roles-2-3affd5f19f97c8e9` and
-`build/modes/sky130_fd_io__top_gpiov2/roles-3-ff444a95bc6fc45a`.
+in `build/modes/sky130_fd_io__top_gpiov2/roles-0-709fde3c2a09d18e`,
+`build/modes/sky130_fd_io__top_gpiov2/roles-1-3c6ae3fb3632b5d9`,
+`build/modes/sky130_fd_io__top_gpiov2/roles-2-be31f4a2fd5cfafd` and
+`build/modes/sky130_fd_io__top_gpiov2/roles-3-c2ed276445ddba4d`.
 
 The source current at the middle of each ramp shows the driver. It switches when both currents keep
 the sign of those under the probe settings and at least half their size, is released when both fall
@@ -171,14 +171,14 @@ Every mode was then ramped with OE_N at 1, INP_DIS at 0 and DM[2:0] at 110, at t
 VDDIO, VDDIO_Q, VDDA and VSWITCH at 3.0 V and at 3.6 V. The pad ramps from 0 to VDDIO and back in 10
 us each way, 0.30 V/us at 3.0 V and 0.36 V/us at 3.6 V, and each time step moves it by at most 5 mV,
 which bounds the resolution of a trip point. The modes are shared out over 4 runs of deck kind
-`modes_input` at each VDDIO, in `build/modes/sky130_fd_io__top_gpiov2/trips-3.0-0-86faf98e59ce4804`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-1-dd54fb3eccf8149f`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-2-1dffebc504c3bbb8` and
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-3-c48d8c9518d7e967` at 3.0 V and in
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-0-67253e9eca242b49`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-1-cfbeb38c122110bf`,
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-2-4b15f481ac04209a` and
-`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-3-aecf3c6bda43e87b` at 3.6 V.
+`modes_input` at each VDDIO, in `build/modes/sky130_fd_io__top_gpiov2/trips-3.0-0-d373aab4a9095dc1`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-1-3d715ebcdb82b07b`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-2-044a0b311e1e539c` and
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.0-3-ddcb0bc1583bacba` at 3.0 V and in
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-0-d70f1b9ad613ed53`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-1-7ca0363070643bf0`,
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-2-2605db70170cc431` and
+`build/modes/sky130_fd_io__top_gpiov2/trips-3.6-3-27717ef395551097` at 3.6 V.
 
 The slope of a trip point is its change over the change of VDDIO. A mode follows VDDIO when both of
 its slopes are at least 0.25, is fixed when both lie within 0.1 of zero, and is in neither class

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_xres4v2
 
-Written by `anvil netlist sky130_fd_io__top_xres4v2` at commit 3f7f68d318b6 from the kit netlist
+Written by `anvil netlist sky130_fd_io__top_xres4v2` at commit 176e574d13d6 from the kit netlist
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` and the bin limits of
 `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`.
 The closure holds 30 subcircuits and 503 devices.

@@ -1,6 +1,6 @@
 # Playback of sky130_fd_io__top_xres4v2 at the min corner
 
-Made by `signoff run signoff/anvil.toml` at commit 3f7f68d318b6.
+Made by `signoff run signoff/anvil.toml` at commit 176e574d13d6.
 The same source or input edge drove the transistor pad and the behavioral model on each load,
 and the voltages were compared every 10 ps from the start of each edge.
 A crossing ratio is the Vmeas crossing error over the larger of 5 percent of the transistor's time and 2 ps.
