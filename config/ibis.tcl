@@ -28,12 +28,9 @@ set notes {
     "Currents are positive into the component."
     "xres4v2_input is the pad with its weak pull-up off (DISABLE_PULLUP_H high) and its input buffer"
     "in VDDIO mode (EN_VDDIO_SIG_H high)."
-    "Vinl and Vinh hold at the three corners of the file. At other crossings of its voltage and"
-    "temperature ranges they fail: at VDDIO 3.0 V the falling trip can lie below Vinl, and at 3.6 V"
-    "and -40 C the rising trip above Vinh."
 }
 
-# Where the Vinl and Vinh of a model fail away from the file's corners, for its report section
+# Where the Vinl and Vinh of a model fail away from the file's corners, for [Notes] and the report
 set thresholds_elsewhere {
     xres4v2_input {at VDDIO 3.0 V the falling trip can lie below Vinl, and at 3.6 V and -40 C the\
         rising trip above Vinh}

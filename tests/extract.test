@@ -100,6 +100,22 @@ test extract-thresholds-sentence-unnamed {a model that config does not name gets
         [::anvil::extract::thresholds_elsewhere $thresholdsConfig]
 } -result {Vinl = 1.236 V and Vinh = 2.017 V hold at the three corners of the file.}
 
+test extract-thresholds-notes {only a named model gets [Notes] lines} -body {
+    set lines [::anvil::extract::thresholds_notes {{name model_a} {name model_c}} \
+        [::anvil::extract::thresholds_elsewhere $thresholdsConfig] 4.2]
+    list [lmap line $lines {string length $line}] [join $lines " "]
+} -result {{93 90} {The Vinl and Vinh of model_c hold at the three corners of the file. At other crossings of its voltage and temperature ranges they fail: at VDDIO 3.0 V the falling trip lies below Vinl.}}
+
+# The second line opens with the 42 characters of "voltage ... fail: ", so a word of 57 ends
+# it at column 99 of IBIS 4.2's text and a word of 58 would end it at 100.
+test extract-thresholds-notes-width {a line fills the 99 characters of the text column and no more} -body {
+    lmap length {57 58} {
+        set config [dict replace $thresholdsConfig thresholds_elsewhere [list model_c "[string repeat x $length] y"]]
+        set lines [::anvil::extract::thresholds_notes {{name model_c}} [::anvil::extract::thresholds_elsewhere $config] 4.2]
+        lmap line $lines {string length $line}
+    }
+} -result {{93 99 2} {93 41 61}}
+
 test extract-thresholds-elsewhere-unknown {a model that no file holds is refused} -body {
     ::anvil::extract::thresholds_elsewhere [dict replace $thresholdsConfig thresholds_elsewhere {nokit_input {anything}}]
 } -returnCodes error -result {config/ibis.tcl: thresholds_elsewhere names nokit_input, which no file holds}

@@ -214,8 +214,11 @@ proc ::anvil::extract::assemble {file} {
     }
 
     set header [dict create ibis_ver 4.2 file_name $file file_rev [dict get $entry file_rev] \
-        date [dict get $entry date] source [dict get $config source] notes [dict get $config notes]]
+        date [dict get $entry date] source [dict get $config source]]
+    set notes [dict get $config notes]
+    dict set header notes [concat $notes [thresholds_notes $models $elsewhere 4.2]]
     set work [dict merge [dict create header $header] $work [dict create models [strip_extras $models]]]
+    dict set header notes [concat $notes [thresholds_notes $releaseModels $elsewhere 4.2]]
     set release [dict merge [dict create header $header] $release [dict create models [strip_extras $releaseModels]]]
     ::anvil::ibis::write [file join $::anvil::root build ibis work $file] $work
     ::anvil::ibis::write [file join $::anvil::root build ibis $file] $release
@@ -242,14 +245,35 @@ proc ::anvil::extract::thresholds_elsewhere {config} {
     return $elsewhere
 }
 
-# Where a model's Vinl and Vinh hold, and where config/ibis.tcl says that they fail
-proc ::anvil::extract::thresholds_sentence {model elsewhere} {
-    set name [dict get $model name]
-    set text "Vinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold at the three corners of the file."
-    if {[dict exists $elsewhere $name]} {
-        append text " At other crossings of its voltage and temperature ranges they fail: [dict get $elsewhere $name]."
+# Where config/ibis.tcl says that a model's Vinl and Vinh fail, or nothing
+proc ::anvil::extract::thresholds_failure {name elsewhere} {
+    if {![dict exists $elsewhere $name]} {
+        return ""
     }
-    return $text
+    return " At other crossings of its voltage and temperature ranges they fail: [dict get $elsewhere $name]."
+}
+
+# Where a model's Vinl and Vinh hold, for its section of the report
+proc ::anvil::extract::thresholds_sentence {model elsewhere} {
+    set text "Vinl = [dict get $model vinl] V and Vinh = [dict get $model vinh] V hold at the three corners of the file."
+    return $text[thresholds_failure [dict get $model name] $elsewhere]
+}
+
+# [Notes] lines for each model whose thresholds fail away from the file's corners, wrapped to
+# the text column of the IBIS version
+proc ::anvil::extract::thresholds_notes {models elsewhere version} {
+    package require textutil::adjust
+    set width [expr {[::anvil::ibis::limit $version line_width] - $::anvil::ibis::label_width}]
+    set lines {}
+    foreach model $models {
+        set name [dict get $model name]
+        set failure [thresholds_failure $name $elsewhere]
+        if {$failure ne ""} {
+            set text "The Vinl and Vinh of $name hold at the three corners of the file.$failure"
+            lappend lines {*}[split [::textutil::adjust::adjust $text -length $width] \n]
+        }
+    }
+    return $lines
 }
 
 # Short report of the file: what each model holds and the measurements behind it
