@@ -10,9 +10,9 @@
                      Currents are positive into the component.
                      xres4v2_input is the pad with its weak pull-up off (DISABLE_PULLUP_H high) and its input buffer
                      in VDDIO mode (EN_VDDIO_SIG_H high).
-                     Vinl and Vinh hold at the three corners of the file. At other crossings of its voltage and
-                     temperature ranges they fail: at VDDIO 3.0 V the falling trip can lie below Vinl, and at 3.6 V
-                     and -40 C the rising trip above Vinh.
+                     The Vinl and Vinh of xres4v2_input hold at the three corners of the file. At other crossings of its
+                     voltage and temperature ranges they fail: at VDDIO 3.0 V the falling trip can lie below Vinl, and
+                     at 3.6 V and -40 C the rising trip above Vinh.
 |
 [Component]          sky130_fd_io__top_xres4v2
 [Manufacturer]       SkyWater sky130 open process kit

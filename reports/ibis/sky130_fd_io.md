@@ -1,6 +1,6 @@
 # sky130_fd_io.ibs
 
-Written by `anvil assemble sky130_fd_io.ibs` at commit 176e574d13d6.
+Written by `anvil assemble sky130_fd_io.ibs` at commit 69673afb6b7b.
 Models left out of the release file: gpiov2_io, gpiov2_3state, gpiov2_output.
 
 ## xres4v2_input
