@@ -311,4 +311,4 @@ Findings of the reading of the release file
        implied that Vinl and Vinh hold across its ranges.
      - medium
      - [Source], [Notes], the README and the IBIS report state each.
-     - ``ibis/sky130_fd_io.ibs``; test ``extract-thresholds-sentence-named``
+     - ``ibis/sky130_fd_io.ibs``; tests ``extract-thresholds-notes``, ``extract-thresholds-sentence-named``
